@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim test layout signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -19,6 +19,27 @@ trim: setup
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# drawn cells, one Magic script a family
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ARRAY_CELLS = sapt_cap_array sapt_cap_array_n4
+OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
+CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
+LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/sapt_cap_array%.gds: layout/cap_array.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null
+
+build/layout/sapt_ota_%.gds: layout/ota.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null
+
+build/layout/sapt_cmfb_%.gds: layout/cmfb.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done

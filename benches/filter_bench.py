@@ -115,7 +115,7 @@ def bench_thd(point):
     amplitude, _ = tone(time, output, frequency, periods=4)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
     window = time >= time[-1] - 4 / frequency
-    tails = [part.session.vector(f"xdut.xa.xgin.s{side}").real - part.session.vector(f"xdut.xa.xgin.t{side}").real
+    tails = [part.session.vector(f"xdut.xa.xgin.xc.s{side}").real - part.session.vector(f"xdut.xa.xgin.xc.t{side}").real
              for side in "pn"]
     say(f"gin_tail_vds_min_v = {min(tail[window].min() for tail in tails):.4f}")
     say(f"thd_db = {thd_db(time, output, frequency, periods=4):.3f}")

@@ -2,7 +2,7 @@
 .subckt sapt_biquad_a vdd vss inp inn n2p n2n n3p n3n vref vp b0 b1 b2 b3 b4 ib_gin ib_a1 ib_a2 ib_cm1 ib_cm2
 
 * input and loop transconductors
-xgin vdd vss inp inn ib_gin n1p n1n sapt_ota_in
+xgin vdd vss inp inn ib_gin n1p n1n sapt_ota_13
 xa1 vdd vss n1p n1n ib_a1 n2p n2n n1n n1p sapt_ota_13_24
 xa2 vdd vss n2p n2n ib_a2 n1n n1p n3p n3n sapt_ota_13_13
 
