@@ -29,17 +29,17 @@ LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/sapt_cap_array%.gds: layout/cap_array.tcl
+$(ARRAY_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cap_array.tcl
 	mkdir -p build/layout
-	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null
 
-build/layout/sapt_ota_%.gds: layout/ota.tcl
+$(OTA_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/ota.tcl
 	mkdir -p build/layout
-	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null
 
-build/layout/sapt_cmfb_%.gds: layout/cmfb.tcl
+$(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
-	cd build/layout && CELL=$(notdir $(basename $@)) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done
