@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test layout signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim test layout crossings signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -76,6 +76,19 @@ blocks-cap:
 	for bench in $(CAP_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
 	$(PYTHON) tools/run_block.py benches/blocks/switch_settle.sp --corner slow_cold
+
+# shortest bench of every block at each crossing, outside CI
+CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high
+CROSSING_BENCHES = bias_dc vcm_ref_startup ota_g cmfb_loop cap_array_ac comp_bias_loop switch_settle
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner | tee -a build/crossings/$$corner.txt || exit 1; \
+	  done; \
+	  $(PYTHON) benches/filter_bench.py trim --corner $$corner | tee -a build/crossings/$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ from filter_bench import main as run_benches, say  # noqa: E402
 from trim.measure import settle_time, tian_loop_gain, phase_margin  # noqa: E402
 from trim.ngspice_shared import SimulationError  # noqa: E402
 from trim.transistor import LEVELS, TransistorPart  # noqa: E402
+from trim.wire_loads import OUTPUT as WIRE_LOADS  # noqa: E402
 
 # CMFB instances that the probes open
 CMFB_LOOPS = {
@@ -55,9 +56,14 @@ def probe_lines(tag, driver=None):
             f"iprobe_{tag} vss lx_{tag} dc 0 ac 0")
 
 
-def loop_part(point, tag, replacements):
+def loop_part(point, tag, replacements, renamed_nets=()):
+    """Load the macro with opened levels; wire loads on nets that the opening renames follow them."""
     levels = opened_levels(replacements)
-    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", levels=levels)
+    wire_loads = WIRE_LOADS.read_text()
+    for old, new in renamed_nets:
+        wire_loads = re.sub(rf" {re.escape(old)} ", f" {new} ", wire_loads)
+    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", levels=levels,
+                          wire_loads=wire_loads)
     part.set_conditions(point.vdd, point.temp, point.vicm)
     return part
 
@@ -80,9 +86,11 @@ def measure_loop(part, tag, path):
 
 
 def bench_cmfb(point):
-    replacements = {}
+    replacements, renamed = {}, []
     for node, (level, line) in CMFB_LOOPS.items():
         instance, _, _, positive, negative, reference, bias, variant = line.split()
+        path = f"xdut.{'xa' if level == 'sapt_biquad_a' else 'xb'}"
+        renamed += [(f"{path}.{instance}.vg", f"{path}.ly_{node}"), (f"{path}.{instance}.vc", f"{path}.{instance}_vc")]
         degeneration, fingers = cmfb_sizes(variant)
         new = "\n".join([
             f"{instance}s vdd vss {positive} {negative} {reference} {bias} ly_{node} {instance}_vc "
@@ -91,7 +99,7 @@ def bench_cmfb(point):
             probe_lines(node)])
         replacements.setdefault(level, []).append((line, new))
     say(f"cmfb: {point.name}, {point.vdd} V {point.temp} C, four CMFB loops opened at the sink gates")
-    part = loop_part(point, "cmfb", replacements)
+    part = loop_part(point, "cmfb", replacements, renamed)
     for code in (0, 31):
         part.set_codes(code, 4)
         part.command("op")

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from trim.search import CUTOFF_HZ, Response, Search
+from trim.search import COMP_CODES, CUTOFF_HZ, PEAKING_LIMIT_DB, Response, Search
 
-FREQUENCY = np.logspace(5, np.log10(5e6), 60)
+FINE = np.logspace(5, np.log10(5e6), 400)
 STEP = 0.019
 Q_A, Q_B = 0.5412, 1.3066
 
@@ -19,14 +19,14 @@ class SyntheticPart:
         self.true_comp = true_comp
         self.calls = 0
 
-    def response(self, cut, comp):
+    def response(self, cut, comp, frequencies=FINE):
         self.calls += 1
         omega = 2 * np.pi * CUTOFF_HZ * (1 + STEP) ** (self.true_cut - cut)
         q_b = Q_B * (1 + 0.04 * max(self.true_comp - comp, 0) - 0.03 * max(comp - self.true_comp, 0))
         numerator = [omega ** 4]
         denominator = np.polymul([1, omega / Q_A, omega ** 2], [1, omega / q_b, omega ** 2])
-        _, gain = signal.freqs(numerator, denominator, 2 * np.pi * FREQUENCY)
-        return Response(FREQUENCY, gain)
+        _, gain = signal.freqs(numerator, denominator, 2 * np.pi * np.asarray(frequencies))
+        return Response(frequencies, gain)
 
 
 def run(part):
@@ -60,6 +60,24 @@ def test_least_compensation_within_peaking_limit():
     assert run(SyntheticPart(15.0, true_comp=2.0)).code_comp == 2
 
 
+@pytest.mark.parametrize("true_comp", [0.0, 2.0, 3.5, 5.0, 6.5])
+def test_coarse_peaking_picks_the_code_a_fine_sweep_picks(true_comp):
+    part = SyntheticPart(15.0, true_comp=true_comp)
+    fine = [part.response(15, comp).peaking_db() for comp in COMP_CODES]
+    expected = next(comp for comp in COMP_CODES if fine[comp] <= PEAKING_LIMIT_DB)
+    assert run(part).code_comp == expected
+
+
+def test_compensation_stops_at_the_first_passing_code():
+    part = SyntheticPart(15.0, true_comp=2.0)
+    search = Search(part, report=lambda line: None)
+    result = search.run()
+    peaking_steps = [step for step in result.steps if step[0] == "peaking"]
+    assert [step[2] for step in peaking_steps] == [0, 1, 2]
+    assert search.points == sum(response.frequency.size for response in search.cache.values())
+    assert search.points < 22 * 40
+
+
 def test_no_compensation_code_meets_the_limit():
     result = run(SyntheticPart(15.0, true_comp=12.0))
     assert result.code_comp == 7
@@ -77,7 +95,7 @@ def test_response_rejects_garbled_input():
 
 def test_failed_measurement_stops_the_search():
     class Broken:
-        def response(self, cut, comp):
+        def response(self, cut, comp, frequencies):
             raise RuntimeError("simulation failed")
 
     with pytest.raises(RuntimeError):

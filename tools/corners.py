@@ -11,6 +11,15 @@ CORNERS = {
     "fast_hot": {"process": "ff", "vdd": 1.98, "temp": 85, "res": "low", "cap": "low"},
 }
 
+# Crossings that the specification's ranges allow, run outside CI before the corners count as closed
+CROSSINGS = {
+    "slow_cold_high_supply": {"process": "ss", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    "fast_hot_low_supply": {"process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
+    "slow_passives_low": {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    "fast_passives_high": {"process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"},
+}
+CORNERS.update(CROSSINGS)
+
 
 def kit_folder():
     root = os.environ.get("PDK_ROOT")

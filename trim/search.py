@@ -13,6 +13,10 @@ CUT_BITS = 5
 COMP_CODES = range(8)
 CUT_MAX = (1 << CUT_BITS) - 1
 
+# Frequencies that each step reads, as a tester would set its source
+CUTOFF_POINTS = np.array([REFERENCE_HZ, CUTOFF_HZ])
+PEAKING_POINTS = np.linspace(REFERENCE_HZ, CUTOFF_HZ, 11)
+
 
 @dataclass
 class Response:
@@ -64,13 +68,16 @@ class Search:
         self.report = report
         self.cache = {}
         self.steps = []
+        self.points = 0
 
-    def measure(self, cut, comp):
+    def measure(self, cut, comp, frequencies=CUTOFF_POINTS):
         if not (0 <= cut <= CUT_MAX and comp in COMP_CODES):
             raise ValueError(f"code pair {cut}, {comp} is outside the trim range")
-        if (cut, comp) not in self.cache:
-            self.cache[(cut, comp)] = self.part.response(cut, comp)
-        return self.cache[(cut, comp)]
+        key = (cut, comp, len(frequencies))
+        if key not in self.cache:
+            self.cache[key] = self.part.response(cut, comp, frequencies)
+            self.points += len(frequencies)
+        return self.cache[key]
 
     def _log(self, phase, cut, comp, value, decision):
         self.steps.append((phase, cut, comp, value, decision))
@@ -99,14 +106,14 @@ class Search:
         return chosen, False
 
     def compensation(self, cut):
-        """Keep the least compensation whose peaking is within the limit."""
+        """Step up from the least compensation and keep the first code whose peaking is within the limit."""
         peaks = {}
         for comp in COMP_CODES:
-            peaks[comp] = self.measure(cut, comp).peaking_db()
-            self._log("peaking", cut, comp, peaks[comp], "ok" if peaks[comp] <= PEAKING_LIMIT_DB else "high")
-        passing = [comp for comp in COMP_CODES if peaks[comp] <= PEAKING_LIMIT_DB]
-        if passing:
-            return passing[0], False
+            peaks[comp] = self.measure(cut, comp, PEAKING_POINTS).peaking_db()
+            passing = peaks[comp] <= PEAKING_LIMIT_DB
+            self._log("peaking", cut, comp, peaks[comp], "ok" if passing else "high")
+            if passing:
+                return comp, False
         best = min(peaks, key=peaks.get)
         self._log("peaking", cut, best, peaks[best], "no code within the limit, least peaking taken")
         return best, True
@@ -115,5 +122,6 @@ class Search:
         cut, _ = self.cutoff(START_COMP)
         comp, comp_range = self.compensation(cut)
         cut, last_range = self.cutoff(comp)
-        self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(last_range or comp_range)}")
+        self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(last_range or comp_range)}, "
+                    f"{len(self.cache)} responses, {self.points} frequency points")
         return Result(cut, comp, bool(last_range or comp_range), list(self.steps))

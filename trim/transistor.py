@@ -6,6 +6,7 @@ import numpy as np
 
 from trim.ngspice_shared import Session, SimulationError
 from trim.search import Response
+from trim.wire_loads import OUTPUT as WIRE_LOADS
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["sapt_biquad_a.spice", "sapt_biquad_b.spice", "saptrimlowpass.spice"]
@@ -18,21 +19,22 @@ def leaf_files():
     return sorted(path for path in (ROOT / "spice").glob("*.spice") if path.name not in LEVELS)
 
 
-def filter_netlist(header, netlist=None, levels=None):
-    """Header, cells, levels and the bench ports of the whole macro."""
+def filter_netlist(header, netlist=None, levels=None, wire_loads=None):
+    """Header, cells, levels, the bench ports of the whole macro and the wire loads of its drawn cells."""
     cells = [f".include {netlist}"] if netlist else [f".include {path}" for path in leaf_files()]
     lines = [".title saptrimlowpass bench", f".include {header}", *cells]
     lines += [levels] if levels else [f".include {ROOT / 'spice' / name}" for name in LEVELS]
     lines.append((ROOT / "benches" / "ports.spice").read_text())
+    lines.append(wire_loads if wire_loads is not None else f".include {WIRE_LOADS}")
     return "\n".join(lines)
 
 
 class TransistorPart:
     """Sets pins, supply, temperature and input common mode, and returns AC responses."""
 
-    def __init__(self, header, netlist=None, log_path=None, levels=None):
+    def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None):
         self.session = Session(log_path)
-        self.session.load(filter_netlist(header, netlist, levels))
+        self.session.load(filter_netlist(header, netlist, levels, wire_loads))
         self.vdd = None
         self.codes = (16, 4)
         self.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)
@@ -59,6 +61,9 @@ class TransistorPart:
         """Differential gain from the sources to the outputs."""
         self.command("destroy all")
         self.command(f"ac dec {points} {start} {stop}")
+        return self._gain()
+
+    def _gain(self):
         frequency = self.session.vector("frequency").real
         gain = (self.session.vector("outp") - self.session.vector("outn")) / (
             self.session.vector("srcp") - self.session.vector("srcn"))
@@ -66,6 +71,19 @@ class TransistorPart:
             raise SimulationError("the AC response holds a value that is not finite")
         return Response(frequency, gain)
 
-    def response(self, cut, comp):
+    def response(self, cut, comp, frequencies):
+        """Gain at the given frequencies, which must form one linear sweep."""
+        frequencies = np.asarray(frequencies, float)
+        steps = np.diff(frequencies)
+        if frequencies.size < 2 or not np.allclose(steps, steps[0], rtol=1e-9):
+            raise ValueError("the trim frequencies must form a linear sweep")
         self.set_codes(cut, comp)
-        return self.ac(1e5, 5e6, 40)
+        self.command("destroy all")
+        # ngspice returns one point for a two-point linear sweep, so ask for the midpoint too and drop it
+        count = max(frequencies.size, 3)
+        self.command(f"ac lin {count} {frequencies[0]} {frequencies[-1]}")
+        response = self._gain()
+        picked = [int(np.argmin(np.abs(response.frequency - frequency))) for frequency in frequencies]
+        if not np.allclose(response.frequency[picked], frequencies, rtol=1e-6):
+            raise SimulationError("ngspice swept other frequencies than the trim asked for")
+        return Response(response.frequency[picked], response.gain[picked])

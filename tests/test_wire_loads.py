@@ -1,0 +1,56 @@
+"""Wire loads placed on hierarchical node names."""
+
+import pytest
+
+from trim.wire_loads import OUTPUT, bench_file, parse_subcircuits, wire_load_lines
+
+SCHEMATIC = """
+.subckt sapt_cap_unit top g vss side=8.885
+XC top bottom sky130_fd_pr__cap_mim_m3_1 W={side} L={side} $ unit
+XM bottom g vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.45
+.ends
+.subckt sapt_cap_array top vss vp b0
+Xbase0 top vp vss sapt_cap_unit
+Xpart top b0 vss sapt_cap_unit side=4
+.ends
+.subckt level n1 vss vp
+xc1 n1 vss vp vss sapt_cap_array
+.ends
+.subckt saptrimlowpass in vss vp
+xa in vss vp level
+.ends
+"""
+
+EXTRACTED = """
+.subckt sapt_cap_array top vss vp b0
+XC0 top a0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+C0 top vss 3f
+.ends
+""" + SCHEMATIC.split(".subckt sapt_cap_array")[1].split(".ends", 1)[1]
+
+
+def bottom_load(side):
+    return 12.37e-18 * (side + 0.28) ** 2 + 40.99e-18 * 4 * (side + 0.28)
+
+
+def test_loads_follow_ports_up_to_the_bench_nets():
+    lines = wire_load_lines(parse_subcircuits(SCHEMATIC), top_nets=["src", "0", "bias"])
+    nodes = {line.split()[1]: float(line.split()[3]) for line in lines}
+    assert nodes["src"] == pytest.approx(20e-15)
+    assert nodes["xdut.xa.xc1.xbase0.bottom"] == pytest.approx(bottom_load(8.885), rel=1e-3)
+    assert nodes["xdut.xa.xc1.xpart.bottom"] == pytest.approx(bottom_load(4), rel=1e-3)
+    assert len(lines) == 3
+
+
+def test_an_extracted_cell_keeps_only_its_own_parasitics():
+    assert wire_load_lines(parse_subcircuits(EXTRACTED), top_nets=["src", "0", "bias"],
+                           extracted={"sapt_cap_array"}) == []
+
+
+def test_committed_wire_loads_are_current():
+    assert OUTPUT.read_text() == bench_file(), "run python3 -m trim.wire_loads"
+
+
+def test_a_missing_top_cell_fails():
+    with pytest.raises(KeyError):
+        wire_load_lines(parse_subcircuits(SCHEMATIC), top="nokit_top")
