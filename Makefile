@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test layout crossings signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim test layout crossings trim-mismatch signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -76,6 +76,11 @@ blocks-cap:
 	for bench in $(CAP_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
 	$(PYTHON) tools/run_block.py benches/blocks/switch_settle.sp --corner slow_cold
+
+# trim over the 20 mismatch samples at the supply and temperature ends, outside CI
+trim-mismatch:
+	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at vdd=1.62,1.98 --out build/trim_mismatch/vdd
+	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at temp=-40,85 --out build/trim_mismatch/temp
 
 # shortest bench of every block at each crossing, outside CI
 CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high

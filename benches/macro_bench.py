@@ -26,14 +26,14 @@ CMFB_LOOPS = {
 
 
 def cmfb_sizes(variant):
-    """Degeneration of the sense part and fingers of the sink part, as the variant's cell sets them."""
+    """Degeneration of the sense part and the sink subcircuit, as the variant's cell sets them."""
     text = (ROOT / "spice" / "sapt_cmfb.spice").read_text()
     body = re.search(rf"^\.subckt {variant} .*?^\.ends", text, re.M | re.S)
     degeneration = body and re.search(r"sapt_cmfb_sense\s+rdeg=(\S+)", body[0])
-    fingers = body and re.search(r"sapt_cmfb_sink\s+fingers=(\S+)", body[0])
-    if not (degeneration and fingers):
-        raise SimulationError(f"cannot read the sense and sink sizes of {variant}")
-    return degeneration[1], fingers[1]
+    sink = body and re.search(r"\s(sapt_cmfb_sink_\d+)\b", body[0])
+    if not (degeneration and sink):
+        raise SimulationError(f"cannot read the sense and sink parts of {variant}")
+    return degeneration[1], sink[1]
 
 
 def opened_levels(replacements):
@@ -91,11 +91,11 @@ def bench_cmfb(point):
         instance, _, _, positive, negative, reference, bias, variant = line.split()
         path = f"xdut.{'xa' if level == 'sapt_biquad_a' else 'xb'}"
         renamed += [(f"{path}.{instance}.vg", f"{path}.ly_{node}"), (f"{path}.{instance}.vc", f"{path}.{instance}_vc")]
-        degeneration, fingers = cmfb_sizes(variant)
+        degeneration, sink = cmfb_sizes(variant)
         new = "\n".join([
             f"{instance}s vdd vss {positive} {negative} {reference} {bias} ly_{node} {instance}_vc "
             f"sapt_cmfb_sense rdeg={degeneration}",
-            f"{instance}k vss {positive} {negative} lx_{node} {instance}_vc sapt_cmfb_sink fingers={fingers}",
+            f"{instance}k vss {positive} {negative} lx_{node} {instance}_vc {sink}",
             probe_lines(node)])
         replacements.setdefault(level, []).append((line, new))
     say(f"cmfb: {point.name}, {point.vdd} V {point.temp} C, four CMFB loops opened at the sink gates")

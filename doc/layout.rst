@@ -37,43 +37,455 @@ Conventions
 Capacitor arrays
 ----------------
 
-Cells ``sapt_cap_array`` and ``sapt_cap_array_n4``. Each unit is a square cap_mim_m3_1 with its triode
-nfet_01v8 switch placed beside its bottom plate, so a unit is one tile and every branch of weight w is w equal tiles.
-The tiles form a rectangular array, placed common-centroid by bit: the 16 units of bit 4 and the 8 of bit 3 are
-spread symmetrically about the array centre, bits 0 to 2 sit near the centre, and the base units fill the rest.
-A ring of dummy tiles (MIM and switch with every terminal on vss) surrounds the array, so every active tile has
-the same neighbours.
+Cells ``sapt_cap_array`` and ``sapt_cap_array_n4`` are drawn by ``layout/cap_array.tcl``. Each unit is one tile: a
+square cap_mim_m3_1 from the kit's generator, with its nfet_01v8 switch in a strip below the plate, so a branch of
+weight w is w equal tiles. The script sizes the grid from the unit count, so that the array and its dummy ring come
+out close to square with few spare tiles. A spare tile is drawn like a dummy. The n4 variant has a smaller base for
+the ADC load and one part unit, whose switch is longer by the ratio of its area, so every unit keeps the same Rd*C.
 
-The top plate (the integrating node ``top``) is strapped on met4 across the whole array. The bottom plates stay on
-met3 and drop to their own switch drain. The gate lines ``vp`` and ``b0`` to ``b4`` run on met2 along the switch
-rows and leave at one edge, where the level above joins them.
+Placement
+~~~~~~~~~
 
-The unit side and the number of base units are parameters of the script. The n4 variant has a shorter base for
-the ADC load, a part unit with a proportionally longer switch, and switches of L = 1.62 um.
+Every slot of the grid is paired with its mirror through the array centre, and the branches take whole pairs, so the
+centroid of each branch is the array centre. Bit 0 takes the centre tile. On a grid without one, it takes one tile
+of the innermost pair, and the other tile goes to the next group with an odd count (the n4 part unit, an odd base or
+a spare). Bits 1 and 2 take the next pairs outward. The remaining pairs are handed out in order of distance to bit 4,
+bit 3 or the base, each to the group furthest behind its share, with a penalty for every neighbour of the same
+group. The large bits are therefore spread over the whole array instead of filling rings or rows. Spares take the
+outermost pairs. The script prints the map as it draws (``0`` to ``4`` for the bits, ``B`` for the base, ``P`` for
+the part unit and ``D`` for a spare).
+
+A ring of dummy tiles surrounds the array, so every active tile has the same neighbours on all sides. A dummy has the
+same MIM and switch, with its top plate tied to its own bottom contact and every terminal on vss. The schematic lists
+no dummies, because LVS drops devices whose terminals are shorted.
+
+Wiring
+~~~~~~
+
+The strip below each row of plates holds, from the plates down, the vss rail on met1 over a continuous substrate
+tap, the switches, and seven met2 lines 0.3 um wide at 0.5 um pitch (``vp``, a vss shield, ``b0`` to ``b4``). Each
+switch source runs up to the rail, and its gate runs down on met1 to its own line. The shield keeps a trim step on
+``b0`` from coupling into ``vp``, which sets the on-resistance of every switch.
+
+The top plate is strapped on met4. Every active MIM has a 1 um link down to the top-plate bus in its own strip and
+one up to the bus in the strip above, and the buses run along every strip from the first to the last active column.
+Because every active tile carries the same straps, the top plate couples to every bottom plate alike.
+
+Each bottom plate stays on met3 and drops straight to a via stack on the drain of its own switch, just below the
+plate, so it never crosses a gate line or another unit. The generator adds a met4 contact strip along the right edge
+of every bottom plate. The plates of neighbouring tiles are 1.2 um apart, because capm.11 asks for 1.34 um between a
+MIM and metal3 of another net.
+
+The gate lines leave at the left edge, where each net has one met3 collector for all rows. The vss rails and
+shields join met1 spines at both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ``top``
+     - met4
+     - left end of the bus below the first active row
+   * - ``vss``
+     - met1
+     - foot of the left spine
+   * - ``vp``, ``b0`` to ``b4``
+     - met3
+     - upper end of their collectors at the left edge
+
+Sizes
+~~~~~
+
+The sizes are Tcl variables at the top of the script. They must agree with ``spice/sapt_cap_array.spice``, which LVS
+checks, so change both together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Value
+     - Meaning
+   * - ``unit_side``
+     - 8.885 um
+     - side of a unit MIM
+   * - ``base_units``
+     - 10
+     - base units of ``sapt_cap_array``
+   * - ``switch_width``, ``switch_length``
+     - 0.5 um, 1.45 um
+     - unit switch
+   * - ``n4_base_units``
+     - 6
+     - whole base units of ``sapt_cap_array_n4``
+   * - ``n4_switch_length``
+     - 1.62 um
+     - switch length of every whole n4 unit
+   * - ``n4_part_side``, ``n4_part_switch_length``
+     - 7.555 um, 1.62/0.727 um
+     - the n4 part unit and its switch
+
+The generator rounds each half side to the 5 nm grid, so 8.885 um is drawn as 8.89 um and 7.555 um as 7.56 um, well
+within what LVS allows. A tile is 3.06 um wider and 7.15 um taller than its MIM.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The capacitances are the totals of each net in ``build/extracted/CELL.spice``, coupling to every other net included.
+Both cells are DRC clean and match their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grid (rows x columns)
+     - Size (um)
+     - MIM
+     - ``top``
+     - ``vp``
+     - ``b0`` to ``b4``
+   * - ``sapt_cap_array``
+     - 6 x 7, 1 spare
+     - 114.8 x 124.3
+     - 6.70 pF
+     - 423 fF
+     - 130 fF
+     - 160 to 177 fF
+   * - ``sapt_cap_array_n4``
+     - 5 x 8, 2 spares
+     - 126.7 x 108.3
+     - 6.17 pF
+     - 394 fF
+     - 118 fF
+     - 149 to 163 fF
+
+Most of the top-plate figure (352 fF in ``sapt_cap_array``) is coupling to the bottom plates, 8.7 fF a unit. Magic
+counts the met4 over each MIM as met4-to-met3 overlap, which gives 7.6 fF even for a lone generator cell. That
+capacitance sits in parallel with every unit, so the extracted arrays are about 5 % larger than the schematic at
+every code while the binary ratios hold. The rest of ``top`` is about 55 fF to vss and 15 fF to the gate lines.
+Each bottom plate carries about 13 fF in all. Neighbouring ``b`` lines couple by about 75 fF, which matters only
+while the code changes.
 
 Transconductors
 ---------------
 
-Cells ``sapt_ota_13`` (Gin and B2), ``sapt_ota_13_13`` (A2), ``sapt_ota_13_24`` (A1) and ``sapt_ota_13_10`` (B1).
-The core is the same in every variant. The input pair is two 40-finger devices interdigitated in one row
-(ABBA per finger pair), with dummy fingers at both ends. The two ten-finger tails, the bias diode and its copy sit in
-one NMOS row below, interleaved the same way. The degeneration resistor XRG and the tail resistors are stripes
-between the two rows. The two 100 fF overlap-cancelling MIMs sit above the pair.
+Cells ``sapt_ota_13`` (Gin and B2), ``sapt_ota_13_13`` (A2), ``sapt_ota_13_24`` (A1) and ``sapt_ota_13_10`` (B1)
+are drawn by ``layout/ota.tcl``. The script draws the core once and then the output legs of both sides in a loop
+from the variant's copy counts. Every variant is 274.9 um tall, and its width is set by the leg rows.
 
-Each output leg (res_high_po stripe, copy PMOS and cascode PMOS) is one column, and all legs of one side stand
-in one PMOS row: the 13 diode legs and every copy of that side interleaved, so the centroid of each copy
-coincides with that of its diode legs. The row ends in one dummy leg on each side. The diode gate net (dp or dn)
-and the cascode gate net (c) run along the row on met2.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Legs a row
+     - Size (um)
+   * - ``sapt_ota_13``
+     - 26 and a middle dummy
+     - 105.0 x 274.9
+   * - ``sapt_ota_13_13``
+     - 39
+     - 108.9 x 274.9
+   * - ``sapt_ota_13_24``
+     - 50 and a middle dummy
+     - 136.8 x 274.9
+   * - ``sapt_ota_13_10``
+     - 36 and a middle dummy
+     - 106.5 x 274.9
+
+Core
+~~~~
+
+The core is the same in every variant and is centred under the leg rows. From the bottom up it contains these rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Content
+   * - Tail
+     - 22 single fingers (W = 10 um, L = 2 um) at a 3.4 um pitch in the order P N N P P N N P P N B S N P P N N P P N
+       N P, where P and N are the fingers of XMTP and XMTN, B is the bias diode XMB and S is its copy XMS. A shorted
+       dummy finger stands at each end.
+   * - Tail stripes
+     - One 1.41 x 20.7 um stripe above every finger as its own source resistor, dummies included, so each tail
+       finger is an exact copy of the bias unit. The stripe tops land on a vss rail.
+   * - Degeneration
+     - XRG (2.85 x 77 um) lies across the core. Its two ends drop onto the metal3 straps that join the tail drains
+       (sp, sn) to the pair sources.
+   * - Input pair
+     - 40 two-finger units (W = 10 um, L = 0.5 um) at a 2.4 um pitch, placed ABBA by unit, so both sides have the same
+       centroid. A shorted two-finger dummy stands at each end.
+   * - Capacitors
+     - XCP and XCN (7 x 7 um cap_mim_m3_1) above the pair, mirrored about the centre line.
+
+Every two-finger unit has its own source diffusion, because the sources of the two sides are different nets. The
+drawn source area (as = 116 um2 a side) is written in the schematic, and so are the unshared tail junctions.
+
+The pair's source and drain buses run on metal2 across the row in the order sp, dp, dn, sn, and the tail buses in
+the order sp, tp, tn, sn. Each drain therefore has the same neighbours, and the cross couplings (dp to sn, dn to
+sp) are equal. The gate contacts of side A are at the top of the pair and join on the metal1 line inp. Those of side
+B are at the bottom, on inn. The tail gates share the metal1 line ib under the tail row. Substrate taps with their
+vss rails run under the tail row, above the tail stripes and on both sides of the pair, and metal1 straps at both
+core edges join them.
+
+Output legs
+~~~~~~~~~~~
+
+Each output leg (sapt_ota_leg) is one 2.4 um column: the 0.69 x 71 um stripe from the vdd rail, the copy PMOS
+(W = 6 um, L = 0.6 um) and the cascode PMOS (W = 12 um, L = 1 um), with the drain toward the channel. Row P holds
+the legs of side p above the channel, and row N is its mirror image below the channel, so both rows drain into it.
+
+Both rows use the same order. Every set of legs (diode legs D, unit copy A, second copy B) has its centroid exactly
+on the middle slot. When the number of legs is even, the middle slot holds a dummy leg (M). A set of 13 cannot be
+mirrored on its own, so two sets of odd size share slots 1, 2 and -3 and their mirror images. A dummy leg with
+every terminal on vdd stands at each row end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Order from left to right
+   * - ``sapt_ota_13``
+     - ADADADADADDAAMDDADADADADADA
+   * - ``sapt_ota_13_13``
+     - DBADBADBADBADBADABBDAABDABDABDABDABDABD
+   * - ``sapt_ota_13_24``
+     - BADBBABDBBADBBABDBBADBDAAMDDABDABBDBABBDABBDBABBDAB
+   * - ``sapt_ota_13_10``
+     - BADBADBADBADBADDAAMDDADABDABDABDABDAB
+
+The mirror gate line (dp or dn) runs on metal2 between the copies and the cascodes, and the cascode gate line c on
+metal2 along the channel edge. Every well has an n-tap on both sides, because a single tap leaves the cascode
+drains more than 15 um from it (LU.3). The vdd rails lie across the stripe ends, and metal3 straps at both row ends
+join the rails and the taps of both rows.
+
+The cascode replica XMD and its resistor (XRC1 and XRC2, two 0.69 x 68.94 um stripes in series) stand at the right
+end of row P, beyond the vdd strap.
+
+Sensitive nets
+~~~~~~~~~~~~~~
+
+The outputs run on metal3 along the channel, all four tracks over the full leg span and of equal length. The pair
+o1p and o1n lies side by side in the middle, with o2p and o2n on either side of it. Each output drain drops to its
+track through one via stack.
+
+The nets dp, dn and c run vertically on metal4. The dp trunk goes from the row P gate line through the top plate of
+XCP to the pair's dp bus, and the dn trunk does the same through XCN. The dn trunk is drawn as long as the dp trunk,
+so the two diode nodes carry equal loads. The c trunk runs up the centre line from XMS to both c lines. The
+capacitor bottom plates reach the opposite gate lines on metal3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - met1
+     - vdd rail at the top of row P
+   * - vss
+     - met1
+     - rail under the tail row
+   * - ib
+     - met1
+     - tail gate line
+   * - inp, inn
+     - met1
+     - gate lines above and below the pair
+   * - o1p, o1n, o2p, o2n
+     - met3
+     - output tracks in the channel
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Total capacitance of each net in ``build/extracted/CELL.spice`` (tt), in fF. Most of the load on dp and dn is
+inside the pair itself, where the drain strips run beside the source strips (about 46 fF to sp or sn).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - ``sapt_ota_13``
+     - ``sapt_ota_13_13``
+     - ``sapt_ota_13_24``
+     - ``sapt_ota_13_10``
+   * - dp, dn
+     - 155
+     - 169
+     - 181
+     - 166
+   * - c
+     - 127
+     - 183
+     - 230
+     - 172
+   * - o1p, o1n
+     - 49
+     - 56
+     - 61
+     - 55
+   * - o2p, o2n
+     -
+     - 53
+     - 90
+     - 44
+   * - inp, inn
+     - 63 to 64
+     - 63 to 64
+     - 63 to 64
+     - 63 to 64
 
 Common-mode feedback
 --------------------
 
-Cells ``sapt_cmfb_13``, ``sapt_cmfb_36`` and ``sapt_cmfb_50``. The sense stage is the same in every variant except
-its degeneration length. Its two differential-difference pairs are placed common-centroid (the four inputs np,
-nn and the two vref devices in one row), the PMOS mirror beside them, and the two 14 um MIM feed-forward capacitors
-between the sense stage and the sinks. Each sink side is a row of unit fingers (nfet_01v8 W = 4 um, cascode
-nfet_01v8_lvt W = 6 um and a 0.69 um res_high_po stripe), 13, 36 or 50 a side, with the two sides interleaved
-finger by finger and a dummy finger at each end.
+Cells ``sapt_cmfb_13``, ``sapt_cmfb_36`` and ``sapt_cmfb_50``, drawn by ``layout/cmfb.tcl``. The script reads the
+degeneration length and the finger count of the variant from ``spice/sapt_cmfb.spice``, so the three cells come
+from the same code. From left to right a cell holds the sink row, the two feed-forward MIMs and the sense stage.
+Six met3 bus lines run along the top of the sink row and on over the MIMs to the sense stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers a side
+     - Size (um)
+   * - ``sapt_cmfb_13``
+     - 13
+     - 248.1 x 190.2
+   * - ``sapt_cmfb_36``
+     - 36
+     - 413.7 x 190.2
+   * - ``sapt_cmfb_50``
+     - 50
+     - 514.5 x 190.2
+
+Sinks
+~~~~~
+
+Every finger (``sapt_cmfb_finger``) is one column at a pitch of 3.6 um: the 0.69 x 164.56 um res_high_po stripe
+stands on the vss rail, with the nfet_01v8 sink (W = 4 um, L = 2 um) and the nfet_01v8_lvt cascode (W = 6 um,
+L = 1 um) above it. The columns alternate between the np and the nn side, np first, so the two sides are
+interleaved finger by finger. One dummy column stands at each end of the row, drawn like a finger with every
+terminal on vss. Each transistor sits in its own substrate tap ring, and the rings abut along the row, so the
+dummy columns tie all of them to vss.
+
+The series path of a finger (stripe, sink, cascode) is joined on met1 inside the column. Each column sends three
+met2 risers up to the bus lines, the sink gate to vg, the cascode gate to vc and the cascode drain to its node.
+The bus lines are, from the columns up, vg, vc, np, vss, nn and a second vc line. np and nn each lie between two
+quiet lines, and vg only borders vc. Every node riser runs up to the nn line, so np and nn cross the same
+lines, and the vss line reaches the rail through the two dummy columns.
+
+Feed-forward capacitors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The two 14 x 14 um cap_mim_m3_1 stand side by side right of the sink row, under the bus lines. Each top plate
+(np or nn) rises on met4 across all bus lines and meets its own line through a via, so both have the same
+length. Each
+bottom plate (vg) reaches the vg line through the met4 strip that the generator draws at its edge.
+
+Sense stage
+~~~~~~~~~~~
+
+The sense stage is one device row along a routing channel of 19 met2 tracks, one for each net, and every
+device pin reaches its track on met1. The stage is turned upside down, so that its channel lies right under the
+bus lines with the row below it, and five met4 jumpers of equal length join the np, nn, vg, vc and vss tracks to
+their bus lines. The np
+and nn tracks have the same length and lie on either side of the vss track, away from vg.
+
+The row holds, from the left:
+
+- The resistor block. Each chain is a group of adjacent 0.69 um stripes joined alternately at the top and bottom
+  on met1, with an even count, so both ends face the channel. The chains stand in the order RP1, RA1, RA2, RB2,
+  RB1, RP2 and RR.
+- The sense quad MA1 (np), MA2 (vref), MB2 (vref) and MB1 (nn), nfet_01v8_lvt W = 8 um, L = 2 um. A gradient
+  across the row offsets the two pairs in opposite directions, so the error cancels in the summed currents of
+  ds and vg. The degeneration chains follow the same order for the same reason.
+- The tails MTA and MTB, the bias diode MB, and the replica devices MN3 and MR.
+- The PMOS mirror MP1 and MP2 and the replica mirror MP3 and MP4 in one n-well.
+
+Every device of the row has its own tap ring. The rings abut, and their edges away from the channel are in
+line, so a met1 rail along that edge contacts every ring (vss over the NMOS group, vdd over the PMOS group). Each
+rail drops to its channel track at the end of its group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Stripes
+     - Stripe length (um)
+   * - RA1, RA2, RB1, RB2
+     - 8 each
+     - rdeg / 16 (146.86, 85.25 or 66.77)
+   * - RP1, RP2
+     - 4 each
+     - 156.86
+   * - RR
+     - 2
+     - 109.33
+   * - Sink, one a finger
+     - 1
+     - 164.56
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - np, nn
+     - met3
+     - Bus lines, left end
+   * - vss
+     - met1
+     - Rail under the sink row, left end
+   * - vdd, vref, ib
+     - met2
+     - Channel tracks, left end
+
+The internal nets vg and vc are labelled on their bus lines as well, for probes.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Total wiring capacitance of each net (to vss and every other net), from ``signoff extract``. The coupling from
+np or nn to vg adds to the 403 fF of each feed-forward MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - ``sapt_cmfb_13`` (fF)
+     - ``sapt_cmfb_36`` (fF)
+     - ``sapt_cmfb_50`` (fF)
+   * - np
+     - 95
+     - 181
+     - 234
+   * - nn
+     - 94
+     - 180
+     - 233
+   * - vg
+     - 160
+     - 303
+     - 390
+   * - vc
+     - 118
+     - 253
+     - 336
+   * - vref
+     - 7.8
+     - 7.8
+     - 7.8
+   * - np or nn to vg
+     - 22
+     - 27
+     - 30
 
 Capacitance that layout adds
 ----------------------------

@@ -15,18 +15,37 @@ XMS c ib ss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58
 XRS ss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 
 * cascode gate
-XRC vdd rc vss sky130_fd_pr__res_high_po w=0.69 l=139 $ 66 kOhm, leg drop plus 0.2 V for the copy
+XRC1 vdd rm vss sky130_fd_pr__res_high_po w=0.69 l=68.94 $ 66 kOhm in two, leg drop plus 0.2 V for the copy
+XRC2 rm rc vss sky130_fd_pr__res_high_po w=0.69 l=68.94 $ the extra contact head in series is taken off the length
 XMD c c rc vdd sky130_fd_pr__pfet_01v8_lvt W=15.6 L=1 nf=1 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ cascode replica at 5 uA
 
 * tails
-XMTP sp ib tp vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ ten unit fingers, 50 uA, Vdsat under 0.1 V
-XRTP tp vss vss sky130_fd_pr__res_high_po w=14.1 l=20.7
-XMTN sn ib tn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XRTN tn vss vss sky130_fd_pr__res_high_po w=14.1 l=20.7
+XMTP sp ib tp vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ ten unit fingers, 50 uA, Vdsat under 0.1 V, each finger drawn alone over its own stripe
+XRTP1 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7 $ one bias-unit stripe a tail finger, so the tail is exactly ten units
+XRTP2 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP3 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP4 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP5 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP6 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP7 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP8 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP9 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTP10 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XMTN sn ib tn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XRTN1 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN2 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN3 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN4 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN5 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN6 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN7 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN8 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN9 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
+XRTN10 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 
 * degenerated pair
-XMP dp inp sp vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ weak inversion, gm/ID about 25, keeps the sources up with gates at 0.67 V
-XMN dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+XMP dp inp sp vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=116 pd=411.6 ps=823.2 $ weak inversion, gm/ID about 25, keeps the sources up with gates at 0.67 V, drawn as two-finger units whose sources are not shared
+XMN dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=116 pd=411.6 ps=823.2
 XRG sp sn vss sky130_fd_pr__res_high_po w=2.85 l=77 $ sets G = 169 uS with the pair's 2/gm, wide for G matching
 
 * cancel the pair's gate-drain overlap
@@ -60,12 +79,6 @@ XLN10 vdd vss dn c dn sapt_ota_leg
 XLN11 vdd vss dn c dn sapt_ota_leg
 XLN12 vdd vss dn c dn sapt_ota_leg
 XLN13 vdd vss dn c dn sapt_ota_leg
-
-* wire loads
-CwBP inn vss 15f
-CwBN inp vss 15f
-CwDP dp vss 20f
-CwDN dn vss 20f
 .ends sapt_ota_core
 
 .subckt sapt_ota_13 vdd vss inp inn ib o1p o1n

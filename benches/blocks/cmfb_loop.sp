@@ -14,8 +14,8 @@ in1 vdd nn1 192.3077u
 rn1 vdd nn1 10meg
 cp1 np1 0 3.5p
 cn1 nn1 0 3.5p
-xsense1 vdd 0 np1 nn1 vref ib1 vgy1 vc1 sapt_cmfb_sense rdeg=1100
-xsink1 0 np1 nn1 vgx1 vc1 sapt_cmfb_sink fingers=50
+xsense1 vdd 0 np1 nn1 vref ib1 vgy1 vc1 sapt_cmfb_sense rdeg=1068.32
+xsink1 0 np1 nn1 vgx1 vc1 sapt_cmfb_sink_50
 vi1 vgx1 vgy1 dc 0 ac 0
 ii1 0 vgx1 dc 0 ac 0
 
@@ -27,8 +27,8 @@ in2 vdd nn2 192.3077u
 rn2 vdd nn2 10meg
 cp2 np2 0 6.5p
 cn2 nn2 0 6.5p
-xsense2 vdd 0 np2 nn2 vref ib2 vgy2 vc2 sapt_cmfb_sense rdeg=1100
-xsink2 0 np2 nn2 vgx2 vc2 sapt_cmfb_sink fingers=50
+xsense2 vdd 0 np2 nn2 vref ib2 vgy2 vc2 sapt_cmfb_sense rdeg=1068.32
+xsink2 0 np2 nn2 vgx2 vc2 sapt_cmfb_sink_50
 vi2 vgx2 vgy2 dc 0 ac 0
 ii2 0 vgx2 dc 0 ac 0
 
@@ -40,8 +40,8 @@ in3 vdd nn3 50.0000u
 rn3 vdd nn3 10meg
 cp3 np3 0 3.5p
 cn3 nn3 0 3.5p
-xsense3 vdd 0 np3 nn3 vref ib3 vgy3 vc3 sapt_cmfb_sense rdeg=2400
-xsink3 0 np3 nn3 vgx3 vc3 sapt_cmfb_sink fingers=13
+xsense3 vdd 0 np3 nn3 vref ib3 vgy3 vc3 sapt_cmfb_sense rdeg=2349.76
+xsink3 0 np3 nn3 vgx3 vc3 sapt_cmfb_sink_13
 vi3 vgx3 vgy3 dc 0 ac 0
 ii3 0 vgx3 dc 0 ac 0
 
@@ -53,8 +53,8 @@ in4 vdd nn4 50.0000u
 rn4 vdd nn4 10meg
 cp4 np4 0 6.5p
 cn4 nn4 0 6.5p
-xsense4 vdd 0 np4 nn4 vref ib4 vgy4 vc4 sapt_cmfb_sense rdeg=2400
-xsink4 0 np4 nn4 vgx4 vc4 sapt_cmfb_sink fingers=13
+xsense4 vdd 0 np4 nn4 vref ib4 vgy4 vc4 sapt_cmfb_sense rdeg=2349.76
+xsink4 0 np4 nn4 vgx4 vc4 sapt_cmfb_sink_13
 vi4 vgx4 vgy4 dc 0 ac 0
 ii4 0 vgx4 dc 0 ac 0
 
@@ -66,8 +66,8 @@ in5 vdd nn5 138.4615u
 rn5 vdd nn5 10meg
 cp5 np5 0 3.5p
 cn5 nn5 0 3.5p
-xsense5 vdd 0 np5 nn5 vref ib5 vgy5 vc5 sapt_cmfb_sense rdeg=1400
-xsink5 0 np5 nn5 vgx5 vc5 sapt_cmfb_sink fingers=36
+xsense5 vdd 0 np5 nn5 vref ib5 vgy5 vc5 sapt_cmfb_sense rdeg=1364
+xsink5 0 np5 nn5 vgx5 vc5 sapt_cmfb_sink_36
 vi5 vgx5 vgy5 dc 0 ac 0
 ii5 0 vgx5 dc 0 ac 0
 
@@ -79,8 +79,8 @@ in6 vdd nn6 138.4615u
 rn6 vdd nn6 10meg
 cp6 np6 0 6.5p
 cn6 nn6 0 6.5p
-xsense6 vdd 0 np6 nn6 vref ib6 vgy6 vc6 sapt_cmfb_sense rdeg=1400
-xsink6 0 np6 nn6 vgx6 vc6 sapt_cmfb_sink fingers=36
+xsense6 vdd 0 np6 nn6 vref ib6 vgy6 vc6 sapt_cmfb_sense rdeg=1364
+xsink6 0 np6 nn6 vgx6 vc6 sapt_cmfb_sink_36
 vi6 vgx6 vgy6 dc 0 ac 0
 ii6 0 vgx6 dc 0 ac 0
 

@@ -1,0 +1,72 @@
+CMFB output common mode at rest and at a 0.4 V differential swing
+
+* supply, reference and a swept differential test current
+vsup vdd 0 {vdd}
+vref vref 0 0.9
+isw 0 sw 0
+vsw sw 0 0
+
+* 50 fingers
+ib1 vdd ib1 5u
+ip1 vdd np1 192.3077u
+rp1 vdd np1 10meg
+in1 vdd nn1 192.3077u
+rn1 vdd nn1 10meg
+cp1 np1 0 5p
+cn1 nn1 0 5p
+fp1 0 np1 vsw 1
+fn1 nn1 0 vsw 1
+x1 vdd 0 np1 nn1 vref ib1 sapt_cmfb_50
+
+* 36 fingers
+ib2 vdd ib2 5u
+ip2 vdd np2 138.4615u
+rp2 vdd np2 10meg
+in2 vdd nn2 138.4615u
+rn2 vdd nn2 10meg
+cp2 np2 0 5p
+cn2 nn2 0 5p
+fp2 0 np2 vsw 1
+fn2 nn2 0 vsw 1
+x2 vdd 0 np2 nn2 vref ib2 sapt_cmfb_36
+
+* 13 fingers
+ib3 vdd ib3 5u
+ip3 vdd np3 50.0000u
+rp3 vdd np3 10meg
+in3 vdd nn3 50.0000u
+rn3 vdd nn3 10meg
+cp3 np3 0 5p
+cn3 nn3 0 5p
+fp3 0 np3 vsw 1
+fn3 nn3 0 vsw 1
+x3 vdd 0 np3 nn3 vref ib3 sapt_cmfb_13
+
+.control
+set num_threads=1
+save np1 nn1 np2 nn2 np3 nn3
+
+* sweep the differential current until every pair swings past 0.4 V
+dc isw 0 400n 2n
+let vd1 = v(np1) - v(nn1)
+let vc1 = (v(np1) + v(nn1))/2
+let vd2 = v(np2) - v(nn2)
+let vc2 = (v(np2) + v(nn2))/2
+let vd3 = v(np3) - v(nn3)
+let vc3 = (v(np3) + v(nn3))/2
+meas dc cm_rest_50 find vc1 at=0
+meas dc cm_rest_36 find vc2 at=0
+meas dc cm_rest_13 find vc3 at=0
+meas dc cm_swing_50 find vc1 when vd1=0.4
+meas dc cm_swing_36 find vc2 when vd2=0.4
+meas dc cm_swing_13 find vc3 when vd3=0.4
+let cm_error_50_mv = (cm_rest_50 - 0.9)*1e3
+let cm_error_36_mv = (cm_rest_36 - 0.9)*1e3
+let cm_error_13_mv = (cm_rest_13 - 0.9)*1e3
+let cm_swing_error_50_mv = (cm_swing_50 - 0.9)*1e3
+let cm_swing_error_36_mv = (cm_swing_36 - 0.9)*1e3
+let cm_swing_error_13_mv = (cm_swing_13 - 0.9)*1e3
+print cm_error_50_mv cm_error_36_mv cm_error_13_mv
+print cm_swing_error_50_mv cm_swing_error_36_mv cm_swing_error_13_mv
+.endc
+.end
