@@ -27,7 +27,7 @@ OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/sapt_biquad_a.gds
 
 $(ARRAY_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cap_array.tcl
 	mkdir -p build/layout
@@ -40,6 +40,9 @@ $(OTA_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/ota.tcl
 $(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
+
+build/layout/sapt_biquad_a.gds: layout/biquad_a.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+	cd build/layout && CELL=sapt_biquad_a magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad_a.tcl </dev/null
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done

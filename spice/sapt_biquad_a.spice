@@ -15,10 +15,4 @@ xc1p n1p vss vp b0 b1 b2 b3 b4 sapt_cap_array
 xc1n n1n vss vp b0 b1 b2 b3 b4 sapt_cap_array
 xc2p n2p vss vp b0 b1 b2 b3 b4 sapt_cap_array
 xc2n n2n vss vp b0 b1 b2 b3 b4 sapt_cap_array
-
-* wire loads
-cw1p n1p vss 30f
-cw1n n1n vss 30f
-cw2p n2p vss 30f
-cw2n n2n vss 30f
 .ends sapt_biquad_a

@@ -18,6 +18,7 @@ WIRE_LOADS = {
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],
     "sapt_cmfb_sense": [("vg", lambda params: 90e-15), ("vc", lambda params: 30e-15)],
+    "sapt_biquad_a": [(node, lambda params: 30e-15) for node in ("n1p", "n1n", "n2p", "n2n")],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
