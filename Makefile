@@ -22,7 +22,7 @@ test: setup
 
 # drawn cells, one Magic script a family
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-ARRAY_CELLS = sapt_cap_array sapt_cap_array_n4
+ARRAY_CELLS = sapt_cap_array sapt_cap_array_damped sapt_cap_array_n4
 OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)

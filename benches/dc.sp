@@ -4,6 +4,7 @@ SapTrimLowpass gain, output common mode and offset at mid codes
 .include $ROOT/spice/saptrimlowpass.spice
 .include $ROOT/benches/ports.spice
 .include $ROOT/benches/wire_loads.spice
+.option klu
 
 .control
 set num_threads=1

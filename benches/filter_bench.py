@@ -50,10 +50,10 @@ def say(text):
     print(text, flush=True)
 
 
-def trimmed_part(point, tag):
+def trimmed_part(point, tag, klu=True):
     """Load the macro, trim it at 1.80 V and 27 C, and leave it at the point's own conditions."""
     say(f"{tag}: {point.name}, point {point.vdd} V {point.temp} C vicm {point.vicm} V")
-    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log")
+    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", klu=klu)
     result = Search(part, report=say).run()
     part.set_codes(result.code_cutoff, result.code_comp)
     part.set_conditions(point.vdd, point.temp, point.vicm)
@@ -133,7 +133,7 @@ GENERATOR = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|r
 
 
 def bench_noise(point):
-    part, _ = trimmed_part(point, "noise")
+    part, _ = trimmed_part(point, "noise", klu=False)
     part.command("destroy all")
     part.command("noise v(outp,outn) vinp dec 40 1e3 2e7")
     part.command("setplot noise1")

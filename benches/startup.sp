@@ -4,6 +4,7 @@ SapTrimLowpass start-up after a supply ramp
 .include $ROOT/spice/saptrimlowpass.spice
 .include $ROOT/benches/ports.spice
 .include $ROOT/benches/wire_loads.spice
+.option klu
 
 .control
 set num_threads=1

@@ -516,3 +516,190 @@ Estimated before drawing, from the kit's metal capacitances (met4 over substrate
      - met2 along a row of up to 50 fingers
 
 These estimates are replaced by the extracted figures as each cell is drawn.
+
+Biquad A
+--------
+
+Cell ``sapt_biquad_a`` is drawn by ``layout/biquad_a.tcl``. The script reads the GDS of the drawn leaf cells
+from ``build/layout`` after ``gds readonly true``, so their layers stay exactly as drawn, places them under the
+schematic's instance names and joins their pins with explicit wires. You build it with
+``make build/layout/sapt_biquad_a.gds``, which needs the leaf cells first. The cell is 1724.8 x 317.1 um, DRC
+clean, and matches ``spice/sapt_biquad_a.spice`` (1684 devices, 20 ports).
+
+Floorplan
+~~~~~~~~~
+
+The four arrays stand in a row at the left, and the transconductors and CMFBs follow in a second row to the
+right, 10 um apart. The arrays of a node pair are 4 um apart and mirror images of each other, so their
+collectors face each other across the gap. Every array is upside down, which puts the end of its top-plate bus
+near the upper edge, and the arrays are aligned with the top of the transconductors. The coordinates below are
+those of the cell, with the transconductor origins on y = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Orientation
+     - x (um)
+   * - ``xc2p``, ``xc2n``
+     - ``sapt_cap_array``
+     - 180, upside down
+     - 0 to 134.6, 138.6 to 273.3
+   * - ``xc1p``, ``xc1n``
+     - ``sapt_cap_array``
+     - 180, upside down
+     - 283.3 to 417.9, 421.9 to 556.6
+   * - ``xgin``
+     - ``sapt_ota_13``
+     - as drawn
+     - 566.6 to 671.6
+   * - ``xa1``
+     - ``sapt_ota_13_24``
+     - as drawn
+     - 681.6 to 818.4
+   * - ``xa2``
+     - ``sapt_ota_13_13``
+     - as drawn
+     - 828.4 to 937.3
+   * - ``xcm1``
+     - ``sapt_cmfb_50``
+     - as drawn
+     - 947.3 to 1461.7
+   * - ``xcm2``
+     - ``sapt_cmfb_13``
+     - as drawn
+     - 1471.7 to 1719.8
+
+The row of arrays leaves about 178 um of empty height below it, which the bit-line joins and the vss spines
+cross. Moving ``xcm2`` under the arrays would save about 12 % of the area, at the cost of a second row.
+
+Integrating nets
+~~~~~~~~~~~~~~~~
+
+The nodes run on metal5 above every cell, 1.6 um wide at a 3.6 um pitch. Each pair lies between two vss
+shields, so both lines of a pair have the same neighbours. Both lines of a pair are drawn equally long, each
+starting at its own array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line, from the bottom
+     - y (um)
+   * - vss shield
+     - 283.96
+   * - ``n1n``, ``n1p``
+     - 287.56, 291.16
+   * - vss shield
+     - 294.76
+   * - ``n2n``, ``n2p``
+     - 298.36, 301.96
+   * - vss shield
+     - 305.56
+
+Every other pin reaches its line on a metal4 riser 0.5 um wide that ends in a via4. The risers are placed as
+follows (x in the leaf cell's own coordinates).
+
+- Transconductor outputs take a via3 on their channel track, o1p at x = -20, o1n at 20, o2p at 26 and o2n at
+  -26. No other metal4 of the cell lies outside |x| < 10.6 um.
+- Transconductor inputs leave through the metal4 strip along the bottom plate of their own input capacitor
+  (x = 2.33 for inp, -2.33 for inn). The metal1 gate lines lie under the pair's metal2 buses and inside the vss
+  ring, so no via stack reaches them.
+- CMFB np and nn take a via3 at the left end of their bus lines (x = 0.6 and 2.4).
+- The top plate of an array is reached on metal5. Its metal4 bus is closed by the vss metal4 of the dummy
+  column, so a via4 pad sits below the left end of the bus (array coordinates 12.3, 19.6) and a metal5 riser
+  leaves over the dummy row.
+
+The shields are tied to vss by one via stack and a metal4 riser 7.5 um left of ``xgin``.
+
+Bit lines and supplies
+~~~~~~~~~~~~~~~~~~~~~~
+
+The met3 collectors of ``vp`` and ``b0`` to ``b4`` are extended down past the arrays, where six metal4 lines
+(y = 175.98 for ``vp`` down to 170.98 for ``b4``, 1 um pitch) join all four arrays.
+
+The vss line (metal1, y = -5 to -3) runs along the whole bottom edge. The left spine of every array drops to it
+on metal1, and the transconductors and CMFBs join it with metal1 stubs. The vdd line (metal1, 2 um wide) lies
+2.5 um above the transconductors and runs to the right edge. The transconductor rails rise to it with metal1
+stubs, and the CMFB vdd tracks leave at the right edge of each CMFB and rise on metal2.
+
+A metal3 line at y = 200 over the CMFBs joins the two vref tracks. The ib tracks of the CMFBs rise on metal3 and
+then on metal4 to the top edge. The ib line of each transconductor is taken at its left end through a via1 and
+runs on metal2 to the bottom edge, in the gap left of the cell.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ``vdd``
+     - met1
+     - right end of the vdd line
+   * - ``vss``
+     - met1
+     - left end of the vss line
+   * - ``inp``, ``inn``, ``n3p``, ``n3n``
+     - met4
+     - upper ends of their risers at the top edge
+   * - ``vref``, ``ib_cm1``, ``ib_cm2``
+     - met4
+     - upper ends of their risers at the top edge
+   * - ``ib_gin``, ``ib_a1``, ``ib_a2``
+     - met2
+     - lower ends of their lines at the bottom edge
+   * - ``n2p``, ``n2n``
+     - met5
+     - left ends of their bus lines
+   * - ``vp``, ``b0`` to ``b4``
+     - met4
+     - left ends of the bit lines under ``xc2p``
+
+Leaf pins
+~~~~~~~~~
+
+The script does not look up the pins of the leaf cells. It uses their coordinates as the leaf scripts draw them
+(the channel tracks of the transconductors at y = 172.6 to 177.4, the input-capacitor strips, the CMFB bus lines
+and the vref and ib tracks, the array collectors and top-plate bus). If you move a pin in a leaf script, change
+``layout/biquad_a.tcl`` with it and rerun the checks.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Total capacitance of each net in ``build/extracted/sapt_biquad_a.spice``, coupling to every other net included,
+against the sum of the same pins in the leaf cells' own extracted netlists (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Assembly
+     - Leaf cells
+     - Added
+   * - ``n1p``, ``n1n``
+     - 1046, 1044
+     - 898, 898
+     - 148, 146
+   * - ``n2p``, ``n2n``
+     - 876, 875
+     - 626, 626
+     - 250, 249
+   * - ``vp``
+     - 612
+     - 552
+     - 60
+   * - ``b0`` to ``b3``
+     - 706 to 769
+     - 626 to 689
+     - 80
+   * - ``b4``
+     - 683
+     - 632
+     - 51
+
+The n2 lines are longer, because ``xc2p`` and ``xcm2`` stand at the two ends of the cell, and most of what is
+added is metal5 to the shields. Without the shields the two lines of a pair differed by 15 to 17 fF, because
+``n1p`` lay next to ``n2n`` and ``n1n`` above the vdd line. With them they differ by 2 fF or less.

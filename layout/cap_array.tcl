@@ -2,13 +2,14 @@
 
 # Size the array as in spice/sapt_cap_array.spice
 set unit_side 7.56
-set base_units 19
+set base_units 16
+set damped_base_units 14
 set switch_width 0.5
-set switch_length 1.99
-set n4_base_units 14
-set n4_switch_length 2.22
+set switch_length 2.59
+set n4_base_units 11
+set n4_switch_length 2.89
 set n4_part_side 5.35
-set n4_part_switch_length 4.35
+set n4_part_switch_length 5.66
 
 # Set the tile geometry
 # Plates of neighbouring tiles stay 1.2 um apart, because capm.11 wants 1.34 um from a MIM to any
@@ -28,6 +29,11 @@ set ports {top vss vp b0 b1 b2 b3 b4}
 set cell $::env(CELL)
 switch $cell {
     sapt_cap_array {
+        set unit_length $switch_length
+        set part_units 0
+    }
+    sapt_cap_array_damped {
+        set base_units $damped_base_units
         set unit_length $switch_length
         set part_units 0
     }

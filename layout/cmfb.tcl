@@ -240,7 +240,8 @@ for {set i 0} {$i < $columns} {incr i} {
         via2 $x $bus_y(vss)
         continue
     }
-    if {$i % 2 == 1} {set out np} else {set out nn}
+    # interleave the sides as np nn nn np, so both centroids sit at the row centre
+    if {($i - 1) % 4 in {0 3}} {set out np} else {set out nn}
 
     # join resistor, sink and cascode
     rect metal1 [expr {$x - 1.26}] [expr {$pad_high - 0.4}] [expr {$x + 0.295}] [expr {$sink_low + 0.3}]

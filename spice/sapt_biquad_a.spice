@@ -11,8 +11,8 @@ xcm1 vdd vss n1p n1n vref ib_cm1 sapt_cmfb_50
 xcm2 vdd vss n2p n2n vref ib_cm2 sapt_cmfb_13
 
 * integrating capacitors
-xc1p n1p vss vp b0 b1 b2 b3 b4 sapt_cap_array
-xc1n n1n vss vp b0 b1 b2 b3 b4 sapt_cap_array
+xc1p n1p vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
+xc1n n1n vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
 xc2p n2p vss vp b0 b1 b2 b3 b4 sapt_cap_array
 xc2n n2n vss vp b0 b1 b2 b3 b4 sapt_cap_array
 .ends sapt_biquad_a

@@ -10,8 +10,8 @@ xcm3 vdd vss n3p n3n vref ib_cm3 sapt_cmfb_36
 xcm4 vdd vss n4p n4n vref ib_cm4 sapt_cmfb_13
 
 * integrating capacitors
-xc3p n3p vss vp b0 b1 b2 b3 b4 sapt_cap_array
-xc3n n3n vss vp b0 b1 b2 b3 b4 sapt_cap_array
+xc3p n3p vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
+xc3n n3n vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
 xc4p n4p vss vp b0 b1 b2 b3 b4 sapt_cap_array_n4
 xc4n n4n vss vp b0 b1 b2 b3 b4 sapt_cap_array_n4
 

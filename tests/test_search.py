@@ -100,3 +100,17 @@ def test_failed_measurement_stops_the_search():
 
     with pytest.raises(RuntimeError):
         run(Broken())
+
+
+@pytest.mark.parametrize("true_cut", [0.3, 4.6, 12.2, 17.55, 30.7, -1, 32])
+@pytest.mark.parametrize("start", [0, 9, 31])
+def test_recheck_finds_the_bracket_of_the_full_search(true_cut, start):
+    full = Search(SyntheticPart(true_cut), report=lambda line: None).cutoff(4)
+    walk = Search(SyntheticPart(true_cut), report=lambda line: None).recheck(4, start)
+    assert walk == full
+
+
+def test_recheck_near_its_start_needs_few_responses():
+    part = SyntheticPart(17.4)
+    Search(part, report=lambda line: None).recheck(4, 16)
+    assert part.calls <= 3

@@ -93,6 +93,24 @@ class Search:
             self._log("cutoff", trial, comp, gain, "keep" if keep else "clear")
             if keep:
                 code = trial
+        return self._bracket(code, comp)
+
+    def recheck(self, comp, start):
+        """Walk from a known code to the first pair of neighbours that brackets the target at this compensation.
+
+        On a part whose cutoff falls with the code this finds the bracket that the full search finds."""
+        code = start
+        if self.measure(code, comp).relative_db() > TARGET_DB:
+            while code < CUT_MAX and self.measure(code + 1, comp).relative_db() > TARGET_DB:
+                code += 1
+        else:
+            while code > 0 and self.measure(code, comp).relative_db() <= TARGET_DB:
+                code -= 1
+        self._log("recheck", code, comp, self.measure(code, comp).relative_db(), f"from {start}")
+        return self._bracket(code, comp)
+
+    def _bracket(self, code, comp):
+        """Take the nearer of the code and the next one, or clamp at either end of the range."""
         low_gain = self.measure(code, comp).relative_db()
         if code == CUT_MAX and low_gain > TARGET_DB:
             self._log("bracket", code, comp, low_gain, "out_of_range high, clamped at 31")
@@ -121,7 +139,7 @@ class Search:
     def run(self):
         cut, _ = self.cutoff(START_COMP)
         comp, comp_range = self.compensation(cut)
-        cut, last_range = self.cutoff(comp)
+        cut, last_range = self.recheck(comp, cut)
         self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(last_range or comp_range)}, "
                     f"{len(self.cache)} responses, {self.points} frequency points")
         return Result(cut, comp, bool(last_range or comp_range), list(self.steps))

@@ -19,10 +19,13 @@ def leaf_files():
     return sorted(path for path in (ROOT / "spice").glob("*.spice") if path.name not in LEVELS)
 
 
-def filter_netlist(header, netlist=None, levels=None, wire_loads=None):
+def filter_netlist(header, netlist=None, levels=None, wire_loads=None, klu=True):
     """Header, cells, levels, the bench ports of the whole macro and the wire loads of its drawn cells."""
     cells = [f".include {netlist}"] if netlist else [f".include {path}" for path in leaf_files()]
     lines = [".title saptrimlowpass bench", f".include {header}", *cells]
+    # KLU solves the extracted macro about 1.5 times faster, but ngspice's .noise is wrong under it
+    if klu:
+        lines.append(".option klu")
     lines += [levels] if levels else [f".include {ROOT / 'spice' / name}" for name in LEVELS]
     lines.append((ROOT / "benches" / "ports.spice").read_text())
     lines.append(wire_loads if wire_loads is not None else f".include {WIRE_LOADS}")
@@ -32,9 +35,9 @@ def filter_netlist(header, netlist=None, levels=None, wire_loads=None):
 class TransistorPart:
     """Sets pins, supply, temperature and input common mode, and returns AC responses."""
 
-    def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None):
+    def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True):
         self.session = Session(log_path)
-        self.session.load(filter_netlist(header, netlist, levels, wire_loads))
+        self.session.load(filter_netlist(header, netlist, levels, wire_loads, klu))
         self.vdd = None
         self.codes = (16, 4)
         self.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)

@@ -14,6 +14,7 @@ WIRE_LOADS = {
     "sapt_cap_unit": [("bottom", lambda params: 12.37e-18 * (params["side"] + 0.28) ** 2
                        + 40.99e-18 * 4 * (params["side"] + 0.28))],
     "sapt_cap_array": [("top", lambda params: 20e-15)],
+    "sapt_cap_array_damped": [("top", lambda params: 20e-15)],
     "sapt_cap_array_n4": [("top", lambda params: 20e-15)],
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],

@@ -12,6 +12,8 @@ xbias vdd 0 ib c0 c1 c2 vp sapt_comp_bias
 * arrays at code 16, top held at 0.9 V
 vtop tn 0 dc 0.9 ac 1
 xn tn 0 vp 0 0 0 0 vp sapt_cap_array
+vtopd tnd 0 dc 0.9 ac 1
+xnd tnd 0 vp 0 0 0 0 vp sapt_cap_array_damped
 vtop4 tn4 0 dc 0.9 ac 1
 xn4 tn4 0 vp 0 0 0 0 vp sapt_cap_array_n4
 
@@ -26,9 +28,11 @@ let omega = 2*pi*frequency
 let y = -i(vtop)
 let c16_pf = imag(y)/omega*1e12
 let tau16_ns = real(y)/imag(y)/omega*1e9
+let y = -i(vtopd)
+let c16_damped_pf = imag(y)/omega*1e12
 let y = -i(vtop4)
 let c16_n4_pf = imag(y)/omega*1e12
 let tau16_n4_ns = real(y)/imag(y)/omega*1e9
-print c16_pf tau16_ns c16_n4_pf tau16_n4_ns
+print c16_pf tau16_ns c16_damped_pf c16_n4_pf tau16_n4_ns
 .endc
 .end

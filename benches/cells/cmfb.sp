@@ -1,4 +1,4 @@
-CMFB output common mode at rest and at a 0.4 V differential swing
+CMFB output common mode at rest and with the node pair swung apart
 
 * supply, reference and a swept differential test current
 vsup vdd 0 {vdd}
@@ -46,27 +46,23 @@ x3 vdd 0 np3 nn3 vref ib3 sapt_cmfb_13
 set num_threads=1
 save np1 nn1 np2 nn2 np3 nn3
 
-* sweep the differential current until every pair swings past 0.4 V
-dc isw 0 400n 2n
-let vd1 = v(np1) - v(nn1)
-let vc1 = (v(np1) + v(nn1))/2
-let vd2 = v(np2) - v(nn2)
-let vc2 = (v(np2) + v(nn2))/2
-let vd3 = v(np3) - v(nn3)
-let vc3 = (v(np3) + v(nn3))/2
-meas dc cm_rest_50 find vc1 at=0
-meas dc cm_rest_36 find vc2 at=0
-meas dc cm_rest_13 find vc3 at=0
-meas dc cm_swing_50 find vc1 when vd1=0.4
-meas dc cm_swing_36 find vc2 when vd2=0.4
-meas dc cm_swing_13 find vc3 when vd3=0.4
-let cm_error_50_mv = (cm_rest_50 - 0.9)*1e3
-let cm_error_36_mv = (cm_rest_36 - 0.9)*1e3
-let cm_error_13_mv = (cm_rest_13 - 0.9)*1e3
-let cm_swing_error_50_mv = (cm_swing_50 - 0.9)*1e3
-let cm_swing_error_36_mv = (cm_swing_36 - 0.9)*1e3
-let cm_swing_error_13_mv = (cm_swing_13 - 0.9)*1e3
+* common mode at rest
+op
+let cm_error_50_mv = ((v(np1) + v(nn1))/2 - 0.9)*1e3
+let cm_error_36_mv = ((v(np2) + v(nn2))/2 - 0.9)*1e3
+let cm_error_13_mv = ((v(np3) + v(nn3))/2 - 0.9)*1e3
 print cm_error_50_mv cm_error_36_mv cm_error_13_mv
+
+* common mode with 30 nA a side pushed differentially, which swings each pair by 0.3 to 0.5 V
+alter isw dc=30n
+op
+let swing_50_v = v(np1) - v(nn1)
+let swing_36_v = v(np2) - v(nn2)
+let swing_13_v = v(np3) - v(nn3)
+let cm_swing_error_50_mv = ((v(np1) + v(nn1))/2 - 0.9)*1e3
+let cm_swing_error_36_mv = ((v(np2) + v(nn2))/2 - 0.9)*1e3
+let cm_swing_error_13_mv = ((v(np3) + v(nn3))/2 - 0.9)*1e3
+print swing_50_v swing_36_v swing_13_v
 print cm_swing_error_50_mv cm_swing_error_36_mv cm_swing_error_13_mv
 .endc
 .end
