@@ -94,7 +94,7 @@ def tone_transient(part, point, tones, analysis):
 def bench_function(point):
     part, _ = trimmed_part(point, "function")
     # set 200 mVpp differential for each tone
-    time, output = tone_transient(part, point, {"tone1_peak": 0.1, "tone2_peak": 0.1}, "tran 0.5n 3.5u 0 0.5n")
+    time, output = tone_transient(part, point, {"tone1_peak": 0.1, "tone2_peak": 0.1}, "tran 1n 3.5u 0 1n")
     source = (part.session.vector("srcp2") - part.session.vector("srcn2")).real
     gains = {}
     for frequency in (1e6, 2e7):
@@ -111,7 +111,7 @@ def bench_thd(point):
     part, _ = trimmed_part(point, "thd")
     frequency = 5e5
     # set 400 mVpp differential at the output
-    time, output = tone_transient(part, point, {"tone1_peak": 0.2, "tone1_freq": frequency}, "tran 1n 10u 0 1n")
+    time, output = tone_transient(part, point, {"tone1_peak": 0.2, "tone1_freq": frequency}, "tran 2n 10u 0 2n")
     amplitude, _ = tone(time, output, frequency, periods=4)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
     window = time >= time[-1] - 4 / frequency

@@ -37,11 +37,12 @@ Conventions
 Capacitor arrays
 ----------------
 
-Cells ``sapt_cap_array`` and ``sapt_cap_array_n4`` are drawn by ``layout/cap_array.tcl``. Each unit is one tile: a
+Cells ``sapt_cap_array``, ``sapt_cap_array_damped`` and ``sapt_cap_array_n4`` are drawn by ``layout/cap_array.tcl``. Each unit is one tile: a
 square cap_mim_m3_1 from the kit's generator, with its nfet_01v8 switch in a strip below the plate, so a branch of
 weight w is w equal tiles. The script sizes the grid from the unit count, so that the array and its dummy ring come
 out close to square with few spare tiles. A spare tile is drawn like a dummy. The n4 variant has a smaller base for
-the ADC load and one part unit, whose switch is longer by the ratio of its area, so every unit keeps the same Rd*C.
+the ADC load and one part unit. The part unit's switch would have to be 5.66 um long to keep the same Rd*C, which
+puts its drain via outside the small plate, so it is 3.9 um and that one branch has 0.69 of the others' tau.
 
 Placement
 ~~~~~~~~~
@@ -99,7 +100,8 @@ Sizes
 ~~~~~
 
 The sizes are Tcl variables at the top of the script. They must agree with ``spice/sapt_cap_array.spice``, which LVS
-checks, so change both together.
+checks, so change both together. The damped-node variant ``sapt_cap_array_damped`` (n1 and n3) has two base units
+fewer than ``sapt_cap_array`` (n2), because n1 and n3 carry about 250 fF more of their own after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -108,64 +110,69 @@ checks, so change both together.
      - Value
      - Meaning
    * - ``unit_side``
-     - 8.885 um
-     - side of a unit MIM
-   * - ``base_units``
-     - 10
-     - base units of ``sapt_cap_array``
+     - 7.56 um
+     - side of a unit MIM (120 fF)
+   * - ``base_units``, ``damped_base_units``
+     - 16, 14
+     - base units of ``sapt_cap_array`` and ``sapt_cap_array_damped``
    * - ``switch_width``, ``switch_length``
-     - 0.5 um, 1.45 um
+     - 0.5 um, 2.59 um
      - unit switch
    * - ``n4_base_units``
-     - 6
+     - 11
      - whole base units of ``sapt_cap_array_n4``
    * - ``n4_switch_length``
-     - 1.62 um
+     - 2.89 um
      - switch length of every whole n4 unit
    * - ``n4_part_side``, ``n4_part_switch_length``
-     - 7.555 um, 1.62/0.727 um
-     - the n4 part unit and its switch
+     - 5.35 um, 3.9 um
+     - the n4 part unit (0.511 of a unit) and its switch, as long as the plate allows
 
-The generator rounds each half side to the 5 nm grid, so 8.885 um is drawn as 8.89 um and 7.555 um as 7.56 um, well
-within what LVS allows. A tile is 3.06 um wider and 7.15 um taller than its MIM.
+A tile is 3.06 um wider and 7.15 um taller than its MIM.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The capacitances are the totals of each net in ``build/extracted/CELL.spice``, coupling to every other net included.
-Both cells are DRC clean and match their schematics.
+The capacitances are the totals of each net in ``build/extracted/CELL.spice`` from ``signoff extract``, coupling to
+every other net included. Every cell is DRC clean and matches its schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Grid (rows x columns)
      - Size (um)
      - MIM
      - ``top``
      - ``vp``
      - ``b0`` to ``b4``
    * - ``sapt_cap_array``
-     - 6 x 7, 1 spare
-     - 114.8 x 124.3
-     - 6.70 pF
-     - 423 fF
-     - 130 fF
-     - 160 to 177 fF
+     - 113.4 x 113.7
+     - 5.64 pF
+     - 382 fF
+     - 142 fF
+     - 161 to 179 fF
+   * - ``sapt_cap_array_damped``
+     - 124.0 x 99.0
+     - 5.40 pF
+     - 366 fF
+     - 128 fF
+     - 146 to 163 fF
    * - ``sapt_cap_array_n4``
-     - 5 x 8, 2 spares
-     - 126.7 x 108.3
-     - 6.17 pF
-     - 394 fF
-     - 118 fF
-     - 149 to 163 fF
+     - 124.0 x 99.0
+     - 5.10 pF
+     - 351 fF
+     - 129 fF
+     - 146 to 164 fF
 
-Most of the top-plate figure (352 fF in ``sapt_cap_array``) is coupling to the bottom plates, 8.7 fF a unit. Magic
-counts the met4 over each MIM as met4-to-met3 overlap, which gives 7.6 fF even for a lone generator cell. That
-capacitance sits in parallel with every unit, so the extracted arrays are about 5 % larger than the schematic at
-every code while the binary ratios hold. The rest of ``top`` is about 55 fF to vss and 15 fF to the gate lines.
+Most of the top-plate figure is coupling to the bottom plates, 6.5 fF a unit (5.9 fF on the edge rows). Magic counts
+the met4 over each MIM as met4-to-met3 overlap, although the MIM's own top plate lies between them. That capacitance
+sits in parallel with every unit, so the extracted arrays are about 5.5 % larger than the schematic at every code
+while the binary ratios hold within 0.1 %. The rest of ``top`` is about 60 fF to vss and 15 fF to the gate lines.
 Each bottom plate carries about 13 fF in all. Neighbouring ``b`` lines couple by about 75 fF, which matters only
 while the code changes.
+
+The top edge of an array has no keep-out of its own: the dummy ring's MIM is 0.2 um and its met4 0.06 um from the
+cell boundary. A neighbour above must keep 1.4 um (capm.11 and met4 spacing), as the level's placement does.
 
 Transconductors
 ---------------
@@ -366,8 +373,8 @@ Sinks
 
 Every finger (``sapt_cmfb_finger``) is one column at a pitch of 3.6 um: the 0.69 x 164.56 um res_high_po stripe
 stands on the vss rail, with the nfet_01v8 sink (W = 4 um, L = 2 um) and the nfet_01v8_lvt cascode (W = 6 um,
-L = 1 um) above it. The columns alternate between the np and the nn side, np first, so the two sides are
-interleaved finger by finger. One dummy column stands at each end of the row, drawn like a finger with every
+L = 1 um) above it. The columns follow the order np, nn, nn, np along the row, so the centroids of the two sides
+meet at the row centre (within 1/13 of a pitch for the 13-finger variant, exactly for the others). One dummy column stands at each end of the row, drawn like a finger with every
 terminal on vss. Each transistor sits in its own substrate tap ring, and the rings abut along the row, so the
 dummy columns tie all of them to vss.
 
@@ -490,32 +497,43 @@ np or nn to vg adds to the 403 fF of each feed-forward MIM.
 Capacitance that layout adds
 ----------------------------
 
-Estimated before drawing, from the kit's metal capacitances (met4 over substrate about 0.03 fF/um2 and
-0.04 fF/um of fringe, met2 about 0.04 fF/um2 and 0.05 fF/um).
+The estimates made before drawing (25 fF of strap in each array, 30 fF between cells, 20 to 50 fF on dp and dn,
+60 to 100 fF on vg) were far too low. The extracted cells give the figures below, from ``build/extracted``. The
+uncompensated part is what no array switch carries.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
+     - Extracted
      - Estimate
-     - What it is
-   * - Each integrating node, inside the array
+   * - Array top plate, uncompensated part
+     - about 75 fF
      - 25 fF
-     - met4 strap over the array
-   * - Each integrating node, between cells
-     - 30 fF
-     - about 300 um of met3 or met4 from the transconductors and CMFB to the array
-   * - Each MIM bottom plate
-     - 1.4 fF per unit
-     - met3 plate to substrate, on the switched side, so it is compensated
+   * - Node pins of the cells on n1 (Gin, A1 input and damping copy, A2 output, CMFB_50)
+     - about 490 fF
+     - 65 fF with the wire loads
+   * - Node pins of the cells on n2 (A1 output, A2 input, CMFB_13)
+     - about 220 fF
+     - 65 fF
    * - Mirror gate dp or dn
+     - 155 to 181 fF
      - 20 to 50 fF
-     - met2 along a row of up to 51 legs
    * - CMFB sink gate vg
+     - 160 to 390 fF
      - 60 to 100 fF
-     - met2 along a row of up to 50 fingers
 
-These estimates are replaced by the extracted figures as each cell is drawn.
+The difference between n1 and n2 (and between n3 and n4) is mostly the larger CMFB and the damping copy. It would
+raise Q of each biquad by about 2 %, so the damped nodes use the array variant with two fewer base units. The extra
+load on dp and dn adds 0.3 to 0.5 ns of excess delay to each transconductor, which the longer array switches
+cover (design notes, "Excess delay and codes on the extracted core").
+
+Keep-outs
+---------
+
+The cells keep no halo of their own. When cells are placed next to each other, leave at least 1.4 um above an
+array's top edge (capm.11 and met4 spacing to its dummy ring) and 1.3 um between an n-well at the side of a
+transconductor and another n-well (nwell.2a). Magic's full rules find these, and the KLayout deck does not.
 
 Biquad A
 --------
@@ -523,8 +541,8 @@ Biquad A
 Cell ``sapt_biquad_a`` is drawn by ``layout/biquad_a.tcl``. The script reads the GDS of the drawn leaf cells
 from ``build/layout`` after ``gds readonly true``, so their layers stay exactly as drawn, places them under the
 schematic's instance names and joins their pins with explicit wires. You build it with
-``make build/layout/sapt_biquad_a.gds``, which needs the leaf cells first. The cell is 1724.8 x 317.1 um, DRC
-clean, and matches ``spice/sapt_biquad_a.spice`` (1684 devices, 20 ports).
+``make build/layout/sapt_biquad_a.gds``, which needs the leaf cells first. The cell is 1661.1 x 320.5 um, DRC
+clean, and matches ``spice/sapt_biquad_a.spice`` (1652 devices, 20 ports).
 
 Floorplan
 ~~~~~~~~~
@@ -532,8 +550,8 @@ Floorplan
 The four arrays stand in a row at the left, and the transconductors and CMFBs follow in a second row to the
 right, 10 um apart. The arrays of a node pair are 4 um apart and mirror images of each other, so their
 collectors face each other across the gap. Every array is upside down, which puts the end of its top-plate bus
-near the upper edge, and the arrays are aligned with the top of the transconductors. The coordinates below are
-those of the cell, with the transconductor origins on y = 0.
+near the upper edge, and the arrays are aligned with the top of the transconductors. In the cell, x is measured
+from the left edge, and y = 0 is the origin height of the transconductors and CMFBs.
 
 .. list-table::
    :header-rows: 1
@@ -544,42 +562,43 @@ those of the cell, with the transconductor origins on y = 0.
      - x (um)
    * - ``xc2p``, ``xc2n``
      - ``sapt_cap_array``
-     - 180, upside down
-     - 0 to 134.6, 138.6 to 273.3
+     - 180 (p), upside down (n)
+     - 0 to 113.4, 117.4 to 230.8
    * - ``xc1p``, ``xc1n``
-     - ``sapt_cap_array``
-     - 180, upside down
-     - 283.3 to 417.9, 421.9 to 556.6
+     - ``sapt_cap_array_damped``
+     - 180 (p), upside down (n)
+     - 240.8 to 364.8, 368.8 to 492.8
    * - ``xgin``
      - ``sapt_ota_13``
      - as drawn
-     - 566.6 to 671.6
+     - 502.8 to 607.8
    * - ``xa1``
      - ``sapt_ota_13_24``
      - as drawn
-     - 681.6 to 818.4
+     - 617.8 to 754.6
    * - ``xa2``
      - ``sapt_ota_13_13``
      - as drawn
-     - 828.4 to 937.3
+     - 764.6 to 873.5
    * - ``xcm1``
      - ``sapt_cmfb_50``
      - as drawn
-     - 947.3 to 1461.7
+     - 883.5 to 1398.0
    * - ``xcm2``
      - ``sapt_cmfb_13``
      - as drawn
-     - 1471.7 to 1719.8
+     - 1408.0 to 1656.1
 
-The row of arrays leaves about 178 um of empty height below it, which the bit-line joins and the vss spines
-cross. Moving ``xcm2`` under the arrays would save about 12 % of the area, at the cost of a second row.
+The row of arrays leaves about 155 um of empty height below it, which only the bit-line joins and the vss spines
+cross, so about 15 % of the cell is empty there.
 
 Integrating nets
 ~~~~~~~~~~~~~~~~
 
-The nodes run on metal5 above every cell, 1.6 um wide at a 3.6 um pitch. Each pair lies between two vss
-shields, so both lines of a pair have the same neighbours. Both lines of a pair are drawn equally long, each
-starting at its own array.
+The nodes run on metal5 above every cell, 1.6 um wide. Each pair lies between two vss shields, so both of its
+lines have the same neighbours. Both lines of a pair are drawn equally long, each starting at its own array. They
+are 4.4 um apart, wider than the 1.6 um that the kit allows, because the coupling between them counts twice for a
+differential signal.
 
 .. list-table::
    :header-rows: 1
@@ -587,41 +606,41 @@ starting at its own array.
    * - Line, from the bottom
      - y (um)
    * - vss shield
-     - 283.96
+     - 283.9
    * - ``n1n``, ``n1p``
-     - 287.56, 291.16
+     - 287.5, 293.5
    * - vss shield
-     - 294.76
+     - 297.1
    * - ``n2n``, ``n2p``
-     - 298.36, 301.96
+     - 300.7, 306.7
    * - vss shield
-     - 305.56
+     - 310.3
 
-Every other pin reaches its line on a metal4 riser 0.5 um wide that ends in a via4. The risers are placed as
-follows (x in the leaf cell's own coordinates).
+The transconductor and CMFB pins reach their lines on metal4 risers 0.5 um wide that end in a via4. The
+connections are placed as follows (x in the leaf cell's own coordinates).
 
 - Transconductor outputs take a via3 on their channel track, o1p at x = -20, o1n at 20, o2p at 26 and o2n at
-  -26. No other metal4 of the cell lies outside |x| < 10.6 um.
+  -26. The transconductors have no other metal4 outside x = -10.6 to 10.6 um.
 - Transconductor inputs leave through the metal4 strip along the bottom plate of their own input capacitor
   (x = 2.33 for inp, -2.33 for inn). The metal1 gate lines lie under the pair's metal2 buses and inside the vss
   ring, so no via stack reaches them.
 - CMFB np and nn take a via3 at the left end of their bus lines (x = 0.6 and 2.4).
 - The top plate of an array is reached on metal5. Its metal4 bus is closed by the vss metal4 of the dummy
-  column, so a via4 pad sits below the left end of the bus (array coordinates 12.3, 19.6) and a metal5 riser
-  leaves over the dummy row.
+  column, so a via4 pad sits just below the left end of the bus and a metal5 riser leaves over the dummy row.
 
 The shields are tied to vss by one via stack and a metal4 riser 7.5 um left of ``xgin``.
 
 Bit lines and supplies
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The met3 collectors of ``vp`` and ``b0`` to ``b4`` are extended down past the arrays, where six metal4 lines
-(y = 175.98 for ``vp`` down to 170.98 for ``b4``, 1 um pitch) join all four arrays.
+The metal3 collectors of ``vp`` and ``b0`` to ``b4`` are extended down past the arrays, where six metal4 lines
+(y = 161.2 for ``vp`` down to 156.2 for ``b4``, 1 um pitch) join all four arrays.
 
-The vss line (metal1, y = -5 to -3) runs along the whole bottom edge. The left spine of every array drops to it
-on metal1, and the transconductors and CMFBs join it with metal1 stubs. The vdd line (metal1, 2 um wide) lies
-2.5 um above the transconductors and runs to the right edge. The transconductor rails rise to it with metal1
-stubs, and the CMFB vdd tracks leave at the right edge of each CMFB and rise on metal2.
+The vss line (metal1, 4 um wide, y = -6 to -2) runs along the whole bottom edge. The left spine of every array
+drops to it on metal1, and the transconductors and CMFBs join it with metal1 stubs. The vdd line (metal3, 4 um
+wide, y = 278.9 to 282.9) runs from ``xgin`` to the right edge, on metal3 because it is about 1.2 mm long. The
+transconductor rails rise to it with metal1 stubs and two via stacks each, and the CMFB vdd tracks leave at the
+right edge of each CMFB and rise on metal2.
 
 A metal3 line at y = 200 over the CMFBs joins the two vref tracks. The ib tracks of the CMFBs rise on metal3 and
 then on metal4 to the top edge. The ib line of each transconductor is taken at its left end through a via1 and
@@ -637,7 +656,7 @@ Ports
      - Layer
      - Place
    * - ``vdd``
-     - met1
+     - met3
      - right end of the vdd line
    * - ``vss``
      - met1
@@ -656,21 +675,23 @@ Ports
      - left ends of their bus lines
    * - ``vp``, ``b0`` to ``b4``
      - met4
-     - left ends of the bit lines under ``xc2p``
+     - left ends of the bit lines, under ``xc2p``
 
 Leaf pins
 ~~~~~~~~~
 
-The script does not look up the pins of the leaf cells. It uses their coordinates as the leaf scripts draw them
-(the channel tracks of the transconductors at y = 172.6 to 177.4, the input-capacitor strips, the CMFB bus lines
-and the vref and ib tracks, the array collectors and top-plate bus). If you move a pin in a leaf script, change
-``layout/biquad_a.tcl`` with it and rerun the checks.
+The script finds the port labels of the leaf cells with ``findlabel`` and takes the rails, tracks, bus lines
+and collectors from them. A few taps are offsets that the labels do not give: the input-capacitor strips at
+x = ±2.33 from y = 63.76, the transconductor ib line at x = -36.3, the vref and ib taps of the CMFBs (1.2 um and
+5.4 um right of their labels) and the nn tap (1.8 um right of its label). If you move one of these in a leaf
+script, change ``layout/biquad_a.tcl`` with it and rerun the checks.
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
 Total capacitance of each net in ``build/extracted/sapt_biquad_a.spice``, coupling to every other net included,
-against the sum of the same pins in the leaf cells' own extracted netlists (fF).
+against the sum of the same pins in the leaf cells' own extracted netlists (fF). The MIMs are devices and are
+not part of these figures.
 
 .. list-table::
    :header-rows: 1
@@ -680,26 +701,28 @@ against the sum of the same pins in the leaf cells' own extracted netlists (fF).
      - Leaf cells
      - Added
    * - ``n1p``, ``n1n``
-     - 1046, 1044
-     - 898, 898
-     - 148, 146
+     - 993, 990
+     - 855, 855
+     - 138, 136
    * - ``n2p``, ``n2n``
-     - 876, 875
-     - 626, 626
-     - 250, 249
+     - 816, 814
+     - 600, 600
+     - 216, 214
    * - ``vp``
-     - 612
-     - 552
-     - 60
+     - 601
+     - 541
+     - 59
    * - ``b0`` to ``b3``
-     - 706 to 769
-     - 626 to 689
-     - 80
+     - 691 to 763
+     - 612 to 683
+     - 79 to 80
    * - ``b4``
-     - 683
-     - 632
-     - 51
+     - 687
+     - 638
+     - 50
 
-The n2 lines are longer, because ``xc2p`` and ``xcm2`` stand at the two ends of the cell, and most of what is
-added is metal5 to the shields. Without the shields the two lines of a pair differed by 15 to 17 fF, because
-``n1p`` lay next to ``n2n`` and ``n1n`` above the vdd line. With them they differ by 2 fF or less.
+The n2 lines are longer, because ``xc2p`` and ``xcm2`` stand at the two ends of the cell. About two thirds of
+what is added goes to vss (the shields and the cells below), and the coupling within a pair grows by 22 fF for
+n1 and 49 fF for n2. The assembly therefore narrows the wiring difference between n1 and n2 from 255 fF in the
+leaf cells to 177 fF. Without the shields the two lines of a pair differed by 15 to 17 fF, because ``n1p`` lay
+next to ``n2n`` and ``n1n`` above the vdd line. With them they differ by 3 fF or less.

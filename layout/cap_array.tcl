@@ -9,7 +9,7 @@ set switch_length 2.59
 set n4_base_units 11
 set n4_switch_length 2.89
 set n4_part_side 5.35
-set n4_part_switch_length 5.66
+set n4_part_switch_length 3.9
 
 # Set the tile geometry
 # Plates of neighbouring tiles stay 1.2 um apart, because capm.11 wants 1.34 um from a MIM to any

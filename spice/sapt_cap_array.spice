@@ -148,8 +148,11 @@ Xbase7 top vp vss sapt_cap_unit lsw=2.89
 Xbase8 top vp vss sapt_cap_unit lsw=2.89
 Xbase9 top vp vss sapt_cap_unit lsw=2.89
 Xbase10 top vp vss sapt_cap_unit lsw=2.89
-* part unit of 0.511, with a switch lengthened by the same ratio to keep Rd*C
-Xbasepart top vp vss sapt_cap_unit side=5.35 lsw=5.66
+* part unit of 0.511
+* Its switch is only 1.35 times longer, because a longer one would put the drain via outside the small plate, so
+* its branch tau is 0.69 of the others. The part unit is 1 % of the node, which moves the node's phase lead by
+* less than 0.3 %.
+Xbasepart top vp vss sapt_cap_unit side=5.35 lsw=3.9
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit lsw=2.89
