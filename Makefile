@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test layout crossings trim-mismatch signoff bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim test layout crossings trim-mismatch signoff signoff-extracted bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -46,6 +46,11 @@ build/layout/sapt_biquad_a.gds: layout/biquad_a.tcl $(LAYOUT_CELLS:%=build/layou
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done
+
+# every row of the models configuration on the extracted cells, outside CI
+signoff-extracted: layout
+	$(PYTHON) tools/extracted_run.py
+	cd build/extracted_run && signoff run signoff/saptrimlowpass.toml
 
 # filter benches at one corner, outside signoff
 bench-%:

@@ -41,8 +41,8 @@ Cells ``sapt_cap_array``, ``sapt_cap_array_damped`` and ``sapt_cap_array_n4`` ar
 square cap_mim_m3_1 from the kit's generator, with its nfet_01v8 switch in a strip below the plate, so a branch of
 weight w is w equal tiles. The script sizes the grid from the unit count, so that the array and its dummy ring come
 out close to square with few spare tiles. A spare tile is drawn like a dummy. The n4 variant has a smaller base for
-the ADC load and one part unit. The part unit's switch would have to be 5.66 um long to keep the same Rd*C, which
-puts its drain via outside the small plate, so it is 3.9 um and that one branch has 0.69 of the others' tau.
+the ADC load and one part unit. The part unit's switch would have to be 4.99 um long to keep the same Rd*C, which
+puts its drain via outside the small plate, so it is 3.9 um and that one branch has 0.78 of the others' tau.
 
 Placement
 ~~~~~~~~~
@@ -113,16 +113,16 @@ fewer than ``sapt_cap_array`` (n2), because n1 and n3 carry about 250 fF more of
      - 7.56 um
      - side of a unit MIM (120 fF)
    * - ``base_units``, ``damped_base_units``
-     - 16, 14
+     - 18, 16
      - base units of ``sapt_cap_array`` and ``sapt_cap_array_damped``
    * - ``switch_width``, ``switch_length``
-     - 0.5 um, 2.59 um
+     - 0.5 um, 2.29 um
      - unit switch
    * - ``n4_base_units``
-     - 11
+     - 13
      - whole base units of ``sapt_cap_array_n4``
    * - ``n4_switch_length``
-     - 2.89 um
+     - 2.55 um
      - switch length of every whole n4 unit
    * - ``n4_part_side``, ``n4_part_switch_length``
      - 5.35 um, 3.9 um
@@ -146,23 +146,23 @@ every other net included. Every cell is DRC clean and matches its schematic.
      - ``vp``
      - ``b0`` to ``b4``
    * - ``sapt_cap_array``
+     - 102.8 x 128.4
+     - 5.88 pF
+     - 394 fF
+     - 150 fF
+     - 171 to 189 fF
+   * - ``sapt_cap_array_damped``
      - 113.4 x 113.7
      - 5.64 pF
      - 382 fF
-     - 142 fF
-     - 161 to 179 fF
-   * - ``sapt_cap_array_damped``
-     - 124.0 x 99.0
-     - 5.40 pF
-     - 366 fF
-     - 128 fF
-     - 146 to 163 fF
+     - 140 fF
+     - 160 to 177 fF
    * - ``sapt_cap_array_n4``
      - 124.0 x 99.0
-     - 5.10 pF
-     - 351 fF
+     - 5.34 pF
+     - 364 fF
      - 129 fF
-     - 146 to 164 fF
+     - 145 to 163 fF
 
 Most of the top-plate figure is coupling to the bottom plates, 6.5 fF a unit (5.9 fF on the edge rows). Magic counts
 the met4 over each MIM as met4-to-met3 overlap, although the MIM's own top plate lies between them. That capacitance
@@ -525,7 +525,7 @@ uncompensated part is what no array switch carries.
 
 The difference between n1 and n2 (and between n3 and n4) is mostly the larger CMFB and the damping copy. It would
 raise Q of each biquad by about 2 %, so the damped nodes use the array variant with two fewer base units. The extra
-load on dp and dn adds 0.3 to 0.5 ns of excess delay to each transconductor, which the longer array switches
+load on dp and dn adds 0.3 to 0.5 ns of excess delay to each transconductor, which 15 % longer array switches
 cover (design notes, "Excess delay and codes on the extracted core").
 
 Keep-outs

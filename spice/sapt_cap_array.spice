@@ -1,12 +1,12 @@
 * Trimmed integrating capacitor arrays
 
 * square MIM unit over its own triode switch
-* The switch is 1.79 times the replica's length in sapt_comp_bias: 1.37 for the replica's larger unit
-* (164.6 fF against 120 fF) and 1.3 for the excess delay of the extracted transconductors. Change side, wsw or
-* lsw only together with that ratio, because Rd*C of every branch follows the replica.
-.subckt sapt_cap_unit top g vss side=7.56 wsw=0.5 lsw=2.59
+* The switch is 1.58 times the replica's length in sapt_comp_bias: 1.37 for the replica's larger unit
+* (164.6 fF against 120 fF) and 1.15 for the excess delay that extraction adds to the transconductors. Change side,
+* wsw or lsw only together with that ratio, because Rd*C of every branch follows the replica.
+.subckt sapt_cap_unit top g vss side=7.56 wsw=0.5 lsw=2.29
 XC top bottom sky130_fd_pr__cap_mim_m3_1 W={side} L={side} $ 120 fF, at most 2.7 % of the node at every code a corner uses
-XM bottom g vss vss sky130_fd_pr__nfet_01v8 W={wsw} L={lsw} nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ about 57 kohm at vp 0.99 V, so Rd*C is 6.8 ns
+XM bottom g vss vss sky130_fd_pr__nfet_01v8 W={wsw} L={lsw} nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ about 50 kohm at vp 0.99 V, so Rd*C is 6.0 ns
 .ends sapt_cap_unit
 
 * The drawn arrays sit in a ring of dummy units with every terminal on vss, which LVS drops.
@@ -28,6 +28,8 @@ Xbase12 top vp vss sapt_cap_unit
 Xbase13 top vp vss sapt_cap_unit
 Xbase14 top vp vss sapt_cap_unit
 Xbase15 top vp vss sapt_cap_unit
+Xbase16 top vp vss sapt_cap_unit
+Xbase17 top vp vss sapt_cap_unit
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit
@@ -89,6 +91,8 @@ Xbase10 top vp vss sapt_cap_unit
 Xbase11 top vp vss sapt_cap_unit
 Xbase12 top vp vss sapt_cap_unit
 Xbase13 top vp vss sapt_cap_unit
+Xbase14 top vp vss sapt_cap_unit
+Xbase15 top vp vss sapt_cap_unit
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit
@@ -137,61 +141,63 @@ Xbit4_15 top b4 vss sapt_cap_unit
 * lead, so the node phase lead matches the other nodes at mid code.
 .subckt sapt_cap_array_n4 top vss vp b0 b1 b2 b3 b4
 * base, always on
-Xbase0 top vp vss sapt_cap_unit lsw=2.89
-Xbase1 top vp vss sapt_cap_unit lsw=2.89
-Xbase2 top vp vss sapt_cap_unit lsw=2.89
-Xbase3 top vp vss sapt_cap_unit lsw=2.89
-Xbase4 top vp vss sapt_cap_unit lsw=2.89
-Xbase5 top vp vss sapt_cap_unit lsw=2.89
-Xbase6 top vp vss sapt_cap_unit lsw=2.89
-Xbase7 top vp vss sapt_cap_unit lsw=2.89
-Xbase8 top vp vss sapt_cap_unit lsw=2.89
-Xbase9 top vp vss sapt_cap_unit lsw=2.89
-Xbase10 top vp vss sapt_cap_unit lsw=2.89
+Xbase0 top vp vss sapt_cap_unit lsw=2.55
+Xbase1 top vp vss sapt_cap_unit lsw=2.55
+Xbase2 top vp vss sapt_cap_unit lsw=2.55
+Xbase3 top vp vss sapt_cap_unit lsw=2.55
+Xbase4 top vp vss sapt_cap_unit lsw=2.55
+Xbase5 top vp vss sapt_cap_unit lsw=2.55
+Xbase6 top vp vss sapt_cap_unit lsw=2.55
+Xbase7 top vp vss sapt_cap_unit lsw=2.55
+Xbase8 top vp vss sapt_cap_unit lsw=2.55
+Xbase9 top vp vss sapt_cap_unit lsw=2.55
+Xbase10 top vp vss sapt_cap_unit lsw=2.55
+Xbase11 top vp vss sapt_cap_unit lsw=2.55
+Xbase12 top vp vss sapt_cap_unit lsw=2.55
 * part unit of 0.511
-* Its switch is only 1.35 times longer, because a longer one would put the drain via outside the small plate, so
-* its branch tau is 0.69 of the others. The part unit is 1 % of the node, which moves the node's phase lead by
+* Its switch is only 1.53 times longer, because a longer one would put the drain via outside the small plate, so
+* its branch tau is 0.78 of the others. The part unit is 1 % of the node, which moves the node's phase lead by
 * less than 0.3 %.
 Xbasepart top vp vss sapt_cap_unit side=5.35 lsw=3.9
 
 * bit 0, weight 1
-Xbit0_0 top b0 vss sapt_cap_unit lsw=2.89
+Xbit0_0 top b0 vss sapt_cap_unit lsw=2.55
 
 * bit 1, weight 2
-Xbit1_0 top b1 vss sapt_cap_unit lsw=2.89
-Xbit1_1 top b1 vss sapt_cap_unit lsw=2.89
+Xbit1_0 top b1 vss sapt_cap_unit lsw=2.55
+Xbit1_1 top b1 vss sapt_cap_unit lsw=2.55
 
 * bit 2, weight 4
-Xbit2_0 top b2 vss sapt_cap_unit lsw=2.89
-Xbit2_1 top b2 vss sapt_cap_unit lsw=2.89
-Xbit2_2 top b2 vss sapt_cap_unit lsw=2.89
-Xbit2_3 top b2 vss sapt_cap_unit lsw=2.89
+Xbit2_0 top b2 vss sapt_cap_unit lsw=2.55
+Xbit2_1 top b2 vss sapt_cap_unit lsw=2.55
+Xbit2_2 top b2 vss sapt_cap_unit lsw=2.55
+Xbit2_3 top b2 vss sapt_cap_unit lsw=2.55
 
 * bit 3, weight 8
-Xbit3_0 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_1 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_2 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_3 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_4 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_5 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_6 top b3 vss sapt_cap_unit lsw=2.89
-Xbit3_7 top b3 vss sapt_cap_unit lsw=2.89
+Xbit3_0 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_1 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_2 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_3 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_4 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_5 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_6 top b3 vss sapt_cap_unit lsw=2.55
+Xbit3_7 top b3 vss sapt_cap_unit lsw=2.55
 
 * bit 4, weight 16
-Xbit4_0 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_1 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_2 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_3 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_4 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_5 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_6 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_7 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_8 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_9 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_10 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_11 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_12 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_13 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_14 top b4 vss sapt_cap_unit lsw=2.89
-Xbit4_15 top b4 vss sapt_cap_unit lsw=2.89
+Xbit4_0 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_1 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_2 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_3 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_4 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_5 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_6 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_7 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_8 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_9 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_10 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_11 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_12 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_13 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_14 top b4 vss sapt_cap_unit lsw=2.55
+Xbit4_15 top b4 vss sapt_cap_unit lsw=2.55
 .ends sapt_cap_array_n4

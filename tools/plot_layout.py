@@ -26,9 +26,9 @@ def main():
     if properties.is_file():
         view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(1, int(args.width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(args.output, args.width, height)
     print(f"wrote {args.output} ({args.width} x {height}) from {gds.relative_to(ROOT)}")
     return 0

@@ -22,8 +22,8 @@ WIRE_LOADS = {
     # inter-cell wiring of the drawn biquad A: net capacitance of build/extracted/sapt_biquad_a.spice less the
     # leaf cells' own, from signoff extract of signoff/saptrimlowpass_core.toml at tt
     "sapt_biquad_a": [(node, lambda params, value=value: value) for node, value in (
-        ("n1p", 138.0e-15), ("n1n", 135.8e-15), ("n2p", 216.1e-15), ("n2n", 214.2e-15), ("vp", 59.3e-15),
-        ("b0", 79.3e-15), ("b1", 79.6e-15), ("b2", 79.9e-15), ("b3", 80.3e-15), ("b4", 49.5e-15))],
+        ("n1p", 136.7e-15), ("n1n", 134.5e-15), ("n2p", 212.2e-15), ("n2n", 210.3e-15), ("vp", 56.5e-15),
+        ("b0", 75.4e-15), ("b1", 75.7e-15), ("b2", 75.9e-15), ("b3", 76.4e-15), ("b4", 45.5e-15))],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")

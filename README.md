@@ -8,15 +8,19 @@ The filter is a signal-flow-graph cascade of two current-mode biquads (Q = 0.541
 a degenerated NMOS transconductor whose PMOS current copies charge a grounded capacitor array. Each capacitor branch
 sits on a triode nfet_01v8 that is both its trim switch and a series resistor, so every branch adds a zero at
 1/(Rd C). A replica loop sets the gates of the enabled switches so that Rd C cancels the excess phase of the current
-copies. Cutoff and compensation are trimmed separately.
+copies. Cutoff and compensation are trimmed separately. A passive pole near 20 MHz ahead of the loops
+(sapt_input_rc) adds the attenuation at 20 MHz that the compensation zeros take away.
+
+Biquad A with its CMFBs, capacitor arrays and switches is drawn by script (layout/), and every drawn cell runs from
+its extraction in the locked rows.
 
 ```
-            biquad A                                  biquad B
- inp ──►[Gin]──► n1 ◄──[A1 -1.85]      n3 ◄──[B1 -0.77]
- inn        │    │  ──►[A1]──► n2       │  ──►[B1]──► n4 ──► outp, outn (ADC)
-            │    ◄──[A2 -1]── n2 ──►[A2]──► n3 ◄──[B2 -1]── n4
-            │
- each node pair: CMFB (sapt_cmfb) + two 5-bit arrays (sapt_cap_array)
+                   biquad A                                  biquad B
+ inp ──►[RC]──►[Gin]──► n1 ◄──[A1 -1.85]      n3 ◄──[B1 -0.77]
+ inn  sapt_input_rc │   │  ──►[A1]──► n2       │  ──►[B1]──► n4 ──► outp, outn (ADC)
+                    │   ◄──[A2 -1]── n2 ──►[A2]──► n3 ◄──[B2 -1]── n4
+                    │
+ each node pair: CMFB (sapt_cmfb) + two 5-bit arrays (sapt_cap_array, _damped on n1 and n3, _n4 on n4)
  iref ──► sapt_bias ──► 5 uA to every transconductor, CMFB and the compensation bias
  sapt_vcm_ref (0.9 V) ──► CMFBs       comp0..2 ──► sapt_comp_bias ──► Vp ──► sapt_switch_driver x5 ◄── cut0..4
 ```
@@ -74,15 +78,17 @@ the trimmed code. tools/plot_response.py generates it (`python3 tools/plot_respo
 
 ## Getting started
 
-You need ngspice 45 with its shared library (libngspice), the sky130A PDK under `$PDK_ROOT`, Python 3.11 and make.
-Two commands do all the set-up and work on a fresh machine:
+You need ngspice 45 with its shared library (libngspice), the sky130A PDK under `$PDK_ROOT`, Magic and netgen,
+Python 3.11 and make. These commands do the set-up and work on a fresh machine:
 
 ```
-make trim     # trims the transistor netlist at the typical corner and prints each step, the codes and the response
+make trim     # trims the transistor schematic at the typical corner and prints each step, the codes and the response
+make layout   # draws every drawn cell and biquad A into build/layout/
 make test     # the tests (pytest); .ci/run calls this
 ```
 
-`make trim CORNER=slow_cold` trims at another corner. Both targets install the Python packages in
+`make trim CORNER=slow_cold` trims at another corner. `make trim` runs the schematic of every cell, so its codes are
+higher than those of the signed-off runs, which use the extracted cells. Both Python targets install the packages in
 requirements.txt first.
 
 ## Trim procedure
@@ -91,23 +97,27 @@ The tester trims once, at 1.80 V and 27 C, with the input common mode at 0.9 V. 
 sets the cutoff bits from cut4 down, keeping each bit while the gain at 5.00 MHz relative to the gain at 100 kHz is
 above -3.01 dB, and then takes the nearer of the two codes that bracket -3.01 dB. Next it tries every compensation
 code and keeps the least compensation whose peaking (the largest gain from 100 kHz to 5 MHz over the gain at
-100 kHz) is at most 0.05 dB. Last it repeats the cutoff search at that compensation code. At either end of the range
-the code is clamped to 0 or 31 and the part is reported as out of range.
+100 kHz) is at most 0.05 dB, stepping up from code 0 and stopping at the first code that passes. Last it rechecks the
+cutoff at that compensation code, stepping from the code found to the two neighbours that bracket -3.01 dB. At either
+end of the range the code is clamped to 0 or 31 and the part is reported as out of range. Each step measures only
+the frequencies it reads: 100 kHz and 5.00 MHz for the cutoff, eleven points from 100 kHz to 5 MHz for the peaking.
 
-The search (trim/search.py) takes its measurements through one interface, a `response(cut, comp)` method, so a
-model can serve it as well as the transistors. On the transistors it drives ngspice through its shared library
-(trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session, so a trim of about 22 AC
-analyses takes under a minute. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
+The search (trim/search.py) takes its measurements through one interface, a `response(cut, comp, frequencies)`
+method, so a model can serve it as well as the transistors. On the transistors it drives ngspice through its shared
+library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 10 to 14
+AC analyses, each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
 use Python 3.12 syntax and do not import on Python 3.11.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of this repository.
 `make signoff` runs `signoff run` on every configuration in signoff/. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The
-configuration signoff/saptrimlowpass.toml includes the locked limits of the specification
-(signoff/saptrimlowpass.limits.toml) and adds the cells, benches and two rows of the project's own
-(noise_temperature and ota_headroom).
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature, ota_headroom, cutoff_mismatch, peaking_mismatch and attenuation_mismatch, on the whole macro. The drawn cells run from their extraction (capacitance only), the other blocks from their schematics |
+| signoff/saptrimlowpass_core.toml | analog | DRC, LVS and extraction of every drawn cell and of biquad A, one row on each cell alone, and the two planted faults |
 
 | Bench | Kind | Prints |
 |---|---|---|
@@ -117,16 +127,38 @@ configuration signoff/saptrimlowpass.toml includes the locked limits of the spec
 | noise | trim, then .noise | noise_uvrms, noise_share_BLOCK_pct |
 | cmfb | four CMFB loops opened at the sink gates (Tian), cutoff codes 0 and 31 | phase_margin_deg, output_cm_error_mv |
 | bias | replica loop at compensation codes 0 and 7 with cutoff codes 0 and 31, and the reference loop | phase_margin_deg |
-| startup | 10 us ramp of supply, bench current, input and pins | settle_us |
-| power | idle transient | supply_mw |
-| dc | mid codes, operating point from a transient, gain at 10 kHz | gain_db, output_cm_error_mv, offset_mv |
+| startup (deck) | 10 us ramp of supply, bench current, input and pins | settle_us |
+| power (deck) | idle transient | supply_mw |
+| dc (deck) | mid codes, operating point from a transient, gain at 10 kHz | gain_db, output_cm_error_mv, offset_mv |
 | headroom | loop transconductor with one gate at 0.67 V | tail_margin_mv |
+| cap_array, ota, cmfb, biquad_a (decks, core) | each drawn cell alone | capacitance and branch tau, G and excess delay, CMFB common mode, biquad A gain |
 
-## Block benches
+The function, trim, thd and noise benches are Python commands because they run the trim search inside one ngspice
+session. The benches include benches/wire_loads.spice, which `python3 -m trim.wire_loads` writes from spice/ and the
+configuration: the estimated wire loads of drawn cells that still run as schematics, and the wiring between biquad A's
+cells from its extraction. A test fails when the committed file is out of date.
+
+## Layout
+
+`make layout` runs one Magic script a family (layout/cap_array.tcl, layout/ota.tcl, layout/cmfb.tcl) for every
+variant, and layout/biquad_a.tcl for the assembly, into build/layout/. Nothing drawn is committed. doc/layout.rst
+describes the floorplan, the matching and the extracted capacitances.
+
+![Biquad A, drawn](doc/core_layout.png)
+
+The picture is biquad A (1661 x 320 um): the four arrays at the left, then Gin, A1, A2 and the CMFBs of n1 and n2.
+`$PYTHON_EXE tools/plot_layout.py` draws it from build/layout/sapt_biquad_a.gds.
+
+## Block benches and long runs
 
 The block benches under benches/blocks/ cover the review findings one block at a time. `make blocks` runs them
 at the corners each one needs, and `make block-NAME CORNER=...` runs one. They include the models through a corner
-header that tools/corners.py writes.
+header that tools/corners.py writes, and the cells' schematics without the estimated wire loads.
+
+| Target | Runs | Where the result is kept |
+|---|---|---|
+| `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
+| `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ |
 
 ## Sizing tables
 
@@ -140,9 +172,10 @@ about 40 uA over L, at 10 kHz, 100 kHz, 1 MHz and 10 MHz.
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, and the levels sapt_biquad_a, sapt_biquad_b and saptrimlowpass |
-| benches/ | the bench ports of the macro, the filter and macro benches, and block benches |
-| trim/ | the tester procedure, the ngspice session and the measurement code |
-| tools/ | corner headers, the sizing tables and the block bench runner |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
-| tests/ | pytest cases for the measurement and search code |
+| layout/ | one Magic script a drawn family, and the biquad A assembly |
+| benches/ | the bench ports of the macro, the filter and macro benches, the decks, the cell decks (cells/) and block benches (blocks/) |
+| trim/ | the tester procedure, the ngspice session, the measurement code and the wire-load file's generator |
+| tools/ | corner headers, the sizing tables, the block bench runner and the plot scripts |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design notes and the floorplan |
+| tests/ | pytest cases for the measurement, search and wire-load code, and the planted faults (tests/cases/faults/) |
