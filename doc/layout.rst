@@ -113,13 +113,13 @@ fewer than ``sapt_cap_array`` (n2), because n1 and n3 carry about 250 fF more of
      - 7.56 um
      - side of a unit MIM (120 fF)
    * - ``base_units``, ``damped_base_units``
-     - 18, 16
+     - 19, 17
      - base units of ``sapt_cap_array`` and ``sapt_cap_array_damped``
    * - ``switch_width``, ``switch_length``
      - 0.5 um, 2.29 um
      - unit switch
    * - ``n4_base_units``
-     - 13
+     - 14
      - whole base units of ``sapt_cap_array_n4``
    * - ``n4_switch_length``
      - 2.55 um

@@ -2,11 +2,11 @@
 
 # Size the array as in spice/sapt_cap_array.spice
 set unit_side 7.56
-set base_units 18
-set damped_base_units 16
+set base_units 19
+set damped_base_units 17
 set switch_width 0.5
 set switch_length 2.29
-set n4_base_units 13
+set n4_base_units 14
 set n4_switch_length 2.55
 set n4_part_side 5.35
 set n4_part_switch_length 3.9

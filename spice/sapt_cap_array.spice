@@ -30,6 +30,7 @@ Xbase14 top vp vss sapt_cap_unit
 Xbase15 top vp vss sapt_cap_unit
 Xbase16 top vp vss sapt_cap_unit
 Xbase17 top vp vss sapt_cap_unit
+Xbase18 top vp vss sapt_cap_unit
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit
@@ -93,6 +94,7 @@ Xbase12 top vp vss sapt_cap_unit
 Xbase13 top vp vss sapt_cap_unit
 Xbase14 top vp vss sapt_cap_unit
 Xbase15 top vp vss sapt_cap_unit
+Xbase16 top vp vss sapt_cap_unit
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit
@@ -154,6 +156,7 @@ Xbase9 top vp vss sapt_cap_unit lsw=2.55
 Xbase10 top vp vss sapt_cap_unit lsw=2.55
 Xbase11 top vp vss sapt_cap_unit lsw=2.55
 Xbase12 top vp vss sapt_cap_unit lsw=2.55
+Xbase13 top vp vss sapt_cap_unit lsw=2.55
 * part unit of 0.511
 * Its switch is only 1.53 times longer, because a longer one would put the drain via outside the small plate, so
 * its branch tau is 0.78 of the others. The part unit is 1 % of the node, which moves the node's phase lead by
