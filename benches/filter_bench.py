@@ -141,7 +141,11 @@ def bench_noise(point):
     total = integrated_noise(frequency, part.session.vector("onoise_spectrum").real, 1e4, 5e6)
     say(f"noise_uvrms = {total * 1e6:.2f}")
 
-    # share of each block, from a coarser run that keeps every device's spectrum
+    # share of each block at the typical point only, from a coarser run that keeps every device's spectrum
+    # The per-device run takes longer than the trim, so the other corners and temperatures skip it.
+    if point.name != "tt" or abs(point.temp - TRIM_TEMP) > 0.5:
+        say("block shares are printed at tt and 27 C only")
+        return
     part.command("option noisy=1")
     part.command("destroy all")
     part.command("noise v(outp,outn) vinp dec 10 1e3 2e7 1", quiet=True)
