@@ -27,38 +27,25 @@ its extraction in the locked rows.
 
 ## Results
 
-Figures from `signoff run signoff/saptrimlowpass.toml` on the schematic (transistor netlist with estimated wire
-loads, no layout), at the corners tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot
-(ff, 1.98 V, 85 C, low R and C). Rows with a temperature, supply or input common mode run at every combination
-of those at each corner. The run writes the whole table to build/signoff/saptrimlowpass/spec/table.md, and its
-verdict is SIGNOFF OPEN: every row is met except the model's, which waits for the model. At the trim point the
-codes are 15 (cutoff) and 4 (compensation) at tt, 8 and 3 at slow_cold, and 25 and 6 at fast_hot.
+The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the corners tt (1.80 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
+supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
+schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
+comes from the clean-clone run of `.ci/run` at commit c7ecf7b (its table is build/signoff/saptrimlowpass/spec/table.md).
+The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function` in the copy that
+`tools/extracted_run.py` makes, in which the ten drawn cells run from their extraction. Its other rows have not been
+run on the extracted cells. The verdict is SIGNOFF OPEN: every row is met except the model's, which waits for the
+model.
 
-| Row | Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| function_tt | 20 MHz rejection against 1 MHz, tt | at least 40 dB | 44.3 dB | tt | met |
-| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 42.0 dB | slow_cold, 0.8 V | met |
-| function_gain | 1 MHz gain in the same transient | 0 +- 0.5 dB | -0.09 dB | fast_hot, 0.8 V | met |
-| cutoff | cutoff error after trim, 27 C, every supply | +-2.5 % | +1.57 % | slow_cold, 1.98 V | met on the schematic, the core is not extracted yet |
-| cutoff_drift | drift from the 27 C trim | +-10 % | -4.0 % | slow_cold, 85 C | met |
-| dc_gain | DC gain after trim | 0 +- 0.5 dB | -0.06 dB | slow_cold, 85 C | met |
-| peaking | passband peaking | at most 0.5 dB | 0.10 dB | fast_hot, 85 C | met (stretch 0.2 dB met) |
-| attenuation | attenuation at 20 MHz | at least 40 dB | 41.9 dB | slow_cold, -40 C | met |
-| thd | THD, 500 kHz at 400 mVpp out | at most -40 dB | -52.2 dB | fast_hot, 1.0 V | met |
-| noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 237.7 uV | fast_hot | met |
-| noise_temperature | the same at -40, 27 and 85 C (project row) | at most 300 uV | 281.6 uV | slow_cold, 85 C | met |
-| cmfb_pm | CMFB phase margin, codes 0 and 31 | at least 50 deg | 63.6 deg | fast_hot | met |
-| output_cm | output common mode less 0.9 V | +-50 mV | +10.5 mV | slow_cold | met |
-| bias_pm | replica and reference loop margins | at least 50 deg | 67.3 deg | slow_cold | met |
-| startup | settling after a 10 us supply ramp | at most 20 us | 3.25 us | slow_cold | met |
-| dc_gain_mismatch | DC gain, 20 mismatch samples | 0 +- 0.5 dB | -0.12 dB | tt | met |
-| output_cm_mismatch | output common mode, 20 samples | +-50 mV | -14.2 mV | tt | met |
-| offset_sigma | untrimmed offset sigma (stretch) | at most 4 mV | 8.8 mV | tt | missed, stretch |
-| power | supply power, idle | at most 4 mW | 2.79 mW | tt | met |
-| ota_headroom | tail margin, one gate at 0.67 V (project row) | at least 0 mV | 65.9 mV | slow_cold | met |
-| model_agreement | model cutoff against the transistors | +-3 % |  |  | pending, the model is not built |
+EXTRACTED_TABLE
 
-Rows that are not met yet, and parts that are not built yet, are listed with their reasons in signoff/pending.
+At the trim point the codes on the schematic are 15 (cutoff) and 0 (compensation) at tt, 4 and 0 at slow_cold, and
+30 and 0 at fast_hot. The compensation sits at its lowest code at every corner, so the tap has no room below (see
+the design notes).
+
+The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
+the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
+common mode with the node pair swung apart, and biquad A's gain. Both planted faults are caught.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
