@@ -49,8 +49,9 @@ common mode with the node pair swung apart, and biquad A's gain. Both planted fa
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot shows the response of the schematic at tt after the trim, with the least and the most compensation beside
-the trimmed code. tools/plot_response.py generates it (`python3 tools/plot_response.py`).
+The plot shows the response of the schematic at tt after the trim (cutoff code 15, compensation code 0, the least)
+beside the most compensation (code 7). tools/plot_response.py generated it at commit e05093a
+(`python3 tools/plot_response.py`).
 
 ## Ports
 
@@ -103,8 +104,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature, ota_headroom, cutoff_mismatch, peaking_mismatch and attenuation_mismatch, on the whole macro. The drawn cells run from their extraction (capacitance only), the other blocks from their schematics |
+| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature and ota_headroom, on the whole macro. The drawn cells run from their extraction (capacitance only), the other blocks from their schematics |
 | signoff/saptrimlowpass_core.toml | analog | DRC, LVS and extraction of every drawn cell and of biquad A, one row on each cell alone, and the two planted faults |
+| benches/sweeps/trim_mismatch.toml | models | the project's rows cutoff_mismatch, peaking_mismatch and attenuation_mismatch over 20 samples at the trim point, run by `make trim-mismatch` and not in CI |
 
 | Bench | Kind | Prints |
 |---|---|---|
@@ -145,7 +147,7 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | Target | Runs | Where the result is kept |
 |---|---|---|
 | `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
-| `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ |
+| `make trim-mismatch` | the trim bench over the 20 mismatch samples at the trim point, at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/; the trim point's last result is in the pending list |
 
 ## Sizing tables
 
