@@ -31,12 +31,13 @@ The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the c
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
 supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
 schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
-comes from the clean-clone run of `.ci/run` at commit c7ecf7b (its table is build/signoff/saptrimlowpass/spec/table.md).
+comes from the clean-clone run of `.ci/run` at commit c8144d5 (its table is build/signoff/saptrimlowpass/spec/table.md),
+which ended SIGNOFF OPEN for this configuration and SIGNOFF PASS for signoff/saptrimlowpass_core.toml.
 The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function -j 6` in the copy that
 `tools/extracted_run.py` made from commit ef864c4, in which the ten drawn cells run from their extraction (capacitance
 only). That run was stopped after the function bench and eight of the trim bench's nine points at 27 C (fast_hot at
 1.98 V did not finish), to leave the machine to CI, so its other points and rows have not been run on the extracted
-cells. The verdict of the CI run is SIGNOFF OPEN: every row is met except the model's, which waits for the model.
+cells. Every locked row is met except the model's, which waits for the model, and the stretch row offset_sigma.
 
 | Row | Figure | Limit | Schematic, worst | Where | Extracted, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
