@@ -85,11 +85,10 @@ blocks-cap:
 	  $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
 	$(PYTHON) tools/run_block.py benches/blocks/switch_settle.sp --corner slow_cold
 
-# trim over the 20 mismatch samples at the trim point, the supply ends and the temperature ends, outside CI
+# trim over the 20 mismatch samples at the supply and temperature ends, outside CI
 trim-mismatch:
-	signoff run benches/sweeps/trim_mismatch.toml --out build/trim_mismatch/point
-	signoff sim benches/sweeps/trim_mismatch.toml trim --samples 20 --at vdd=1.62,1.98 --out build/trim_mismatch/vdd
-	signoff sim benches/sweeps/trim_mismatch.toml trim --samples 20 --at temp=-40,85 --out build/trim_mismatch/temp
+	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at vdd=1.62,1.98 --out build/trim_mismatch/vdd
+	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at temp=-40,85 --out build/trim_mismatch/temp
 
 # shortest bench of every block at each crossing, outside CI
 CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high

@@ -31,8 +31,9 @@ The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the c
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
 supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
 schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
-comes from the clean-clone run of `.ci/run` at commit c8144d5 (its table is build/signoff/saptrimlowpass/spec/table.md),
-which ended SIGNOFF OPEN for this configuration and SIGNOFF PASS for signoff/saptrimlowpass_core.toml.
+comes from clean-clone runs of `.ci/run` (its table is build/signoff/saptrimlowpass/spec/table.md): commit c8144d5
+for every row but the three over mismatch, which come from commit c7ecf7b with the same circuits. Both ended SIGNOFF
+OPEN for this configuration, and c8144d5 ended SIGNOFF PASS for signoff/saptrimlowpass_core.toml.
 The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function -j 6` in the copy that
 `tools/extracted_run.py` made from commit ef864c4, in which the ten drawn cells run from their extraction (capacitance
 only). That run was stopped after the function bench and eight of the trim bench's nine points at 27 C (fast_hot at
@@ -61,6 +62,9 @@ cells. Every locked row is met except the model's, which waits for the model, an
 | offset_sigma | untrimmed offset sigma (stretch) | at most 4 mV | 6.85 mV | tt | not run | | missed, stretch |
 | power | supply power, idle | at most 4 mW | 2.83 mW | tt | not run | | met on the schematic |
 | ota_headroom | tail margin, one gate at 0.67 V (project row) | at least 0 mV | 65.6 mV | slow_cold | not run | | met on the schematic |
+| cutoff_mismatch | cutoff error after trim, 20 samples, trim point (project row) | +-2.5 % | -1.15 % | tt | not run | | met on the schematic |
+| peaking_mismatch | peaking after trim, 20 samples (project row) | at most 0.5 dB | 0 dB | tt | not run | | met on the schematic |
+| attenuation_mismatch | attenuation at 20 MHz after trim, 20 samples (project row) | at least 40 dB | 48.8 dB | tt | not run | | met on the schematic |
 | model_agreement | model cutoff against the transistors | +-3 % | | | | | pending, the model is not built |
 
 At the trim point the codes on the schematic are 15 (cutoff) and 0 (compensation) at tt, 4 and 0 at slow_cold, and
@@ -128,9 +132,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature and ota_headroom, on the whole macro. The drawn cells run from their extraction (capacitance only), the other blocks from their schematics |
+| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature, ota_headroom, cutoff_mismatch, peaking_mismatch and attenuation_mismatch, on the whole macro. The drawn cells run from their extraction (capacitance only), the other blocks from their schematics |
 | signoff/saptrimlowpass_core.toml | analog | DRC, LVS and extraction of every drawn cell and of biquad A, one row on each cell alone, and the two planted faults |
-| benches/sweeps/trim_mismatch.toml | models | the project's rows cutoff_mismatch, peaking_mismatch and attenuation_mismatch over 20 samples at the trim point, run by `make trim-mismatch` and not in CI |
 
 | Bench | Kind | Prints |
 |---|---|---|
@@ -171,7 +174,7 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | Target | Runs | Where the result is kept |
 |---|---|---|
 | `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
-| `make trim-mismatch` | the trim bench over the 20 mismatch samples at the trim point, at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/; the trim point's last result is in the pending list |
+| `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (not run yet) |
 
 ## Sizing tables
 
