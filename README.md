@@ -31,9 +31,8 @@ The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the c
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
 supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
 schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
-comes from clean-clone runs of `.ci/run` (its table is build/signoff/saptrimlowpass/spec/table.md): commit c8144d5
-for every row but the three over mismatch, which come from commit c7ecf7b with the same circuits. Both ended SIGNOFF
-OPEN for this configuration, and c8144d5 ended SIGNOFF PASS for signoff/saptrimlowpass_core.toml.
+comes from the clean-clone run of `.ci/run` at commit 3010b65 (its table is build/signoff/saptrimlowpass/spec/table.md),
+which ended SIGNOFF OPEN for this configuration.
 The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function -j 6` in the copy that
 `tools/extracted_run.py` made from commit ef864c4, in which the ten drawn cells run from their extraction (capacitance
 only). That run was stopped after the function bench and eight of the trim bench's nine points at 27 C (fast_hot at
