@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test layout crossings trim-mismatch signoff signoff-extracted bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim test layout crossings trim-mismatch signoff signoff-extracted mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -51,6 +51,10 @@ signoff:
 signoff-extracted: layout
 	$(PYTHON) tools/extracted_run.py
 	cd build/extracted_run && signoff run signoff/saptrimlowpass.toml
+
+# the macro in ngspice's default and HSPICE modes, compared at one corner
+mode-check:
+	$(PYTHON) tools/mode_check.py --corner $(CORNER)
 
 # filter benches at one corner, outside signoff
 bench-%:

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from trim.measure import cutoff_hz, integrated_noise, thd_db, tone  # noqa: E402
 from trim.ngspice_shared import SimulationError  # noqa: E402
-from trim.search import CUTOFF_HZ, Search  # noqa: E402
-from trim.transistor import TRIM_TEMP, TRIM_VDD, TransistorPart  # noqa: E402
+from trim.search import CUT_MAX, CUTOFF_HZ, Search  # noqa: E402
+from trim.transistor import TRIM_TEMP, TRIM_VDD, TRIM_VICM, TransistorPart  # noqa: E402
 
 # Block of each instance path inside the macro
 BLOCKS = [("xa.xgin", "gin"), ("xa.xa1", "a1"), ("xa.xa2", "a2"), ("xb.xb1", "b1"), ("xb.xb2", "b2"),
@@ -77,6 +77,16 @@ def bench_trim(point):
     say(f"code_cutoff = {result.code_cutoff}")
     say(f"code_comp = {result.code_comp}")
     say(f"out_of_range = {int(result.out_of_range)}")
+    # relative cutoff step to the next code up (down at the top code), at the trim conditions
+    neighbour = result.code_cutoff + 1 if result.code_cutoff < CUT_MAX else result.code_cutoff - 1
+    part.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)
+    steps = {}
+    for code in (result.code_cutoff, neighbour):
+        part.set_codes(code, result.code_comp)
+        response = part.ac(1e4, 3e7, 40)
+        steps[code] = cutoff_hz(response.frequency, response.gain, 1e4)
+    say(f"cutoff at code {neighbour}: {steps[neighbour] / 1e6:.4f} MHz at the trim point")
+    say(f"step_pct = {100 * abs(steps[result.code_cutoff] / steps[neighbour] - 1):.3f}")
 
 
 def tone_transient(part, point, tones, analysis):

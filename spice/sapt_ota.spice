@@ -20,7 +20,9 @@ XRC2 rm rc vss sky130_fd_pr__res_high_po w=0.69 l=68.94 $ the extra contact head
 XMD c c rc vdd sky130_fd_pr__pfet_01v8_lvt W=15.6 L=1 nf=1 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ cascode replica at 5 uA
 
 * tails
-XMTP sp ib tp vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ ten unit fingers, 50 uA, Vdsat under 0.1 V, each finger drawn alone over its own stripe
+* Fingers are repeated with m and the kit's mult at the same count, never nf > 1: the trimmed benches'
+* ngspice mode bins nf devices otherwise than the decks' mode, and mult keeps the mismatch of the whole area
+XMTP sp ib tp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 $ ten unit fingers, 50 uA, Vdsat under 0.1 V, each finger drawn alone over its own stripe
 XRTP1 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7 $ one bias-unit stripe a tail finger, so the tail is exactly ten units
 XRTP2 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTP3 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
@@ -31,7 +33,7 @@ XRTP7 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTP8 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTP9 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTP10 tp vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
-XMTN sn ib tn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMTN sn ib tn vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10
 XRTN1 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTN2 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTN3 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
@@ -44,8 +46,8 @@ XRTN9 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 XRTN10 tn vss vss sky130_fd_pr__res_high_po w=1.41 l=20.7
 
 * degenerated pair
-XMP dp inp sp vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=116 pd=411.6 ps=823.2 $ weak inversion, gm/ID about 25, keeps the sources up with gates at 0.67 V, drawn as two-finger units whose sources are not shared
-XMN dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=400 L=0.5 nf=40 ad=58 as=116 pd=411.6 ps=823.2
+XMP dp inp sp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=1.45 as=2.9 pd=10.29 ps=20.58 m=40 mult=40 $ weak inversion, gm/ID about 25, keeps the sources up with gates at 0.67 V, drawn as two-finger units whose sources are not shared
+XMN dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=1.45 as=2.9 pd=10.29 ps=20.58 m=40 mult=40
 XRG sp sn vss sky130_fd_pr__res_high_po w=2.85 l=77 $ sets G = 169 uS with the pair's 2/gm, wide for G matching
 
 * cancel the pair's gate-drain overlap

@@ -3,10 +3,12 @@
 * pmos mirror, pnp branches and output divider
 * mirror error reaches vref almost one to one (and the a/b split 7 times over), so the mirror is long and wide
 .subckt sapt_vcm_ref_core vdd vss pg a b vref nb
-XM1 a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=16 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM2 b pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=16 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM3 vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=16 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM4 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=16 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* Fingers are repeated with m and the kit's mult at the same count, never nf > 1: the trimmed benches'
+* ngspice mode bins nf devices otherwise than the decks' mode, and mult keeps the mismatch of the whole area
+XM1 a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 m=8 mult=8
+XM2 b pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 m=8 mult=8
+XM3 vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 m=8 mult=8
+XM4 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 m=8 mult=8
 
 * ctat and ptat branches, 1:8 emitters
 XQ1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -39,11 +41,11 @@ Cwvref vref vss 20f
 * input offset is multiplied by R3/R2 (7.1) at vref: pair 160 um2 each, loads kept short so the pole at dn
 * stays far above the 1 MHz crossover
 .subckt sapt_vcm_ref_amp vdd vss pg a b nb
-XMT tail nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMI1 dn b tail vss sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMI2 pg a tail vss sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XML1 dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XML2 pg dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
+XMI1 dn b tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=1.45 as=2.175 pd=10.29 ps=15.435 m=4 mult=4
+XMI2 pg a tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=4 nf=1 ad=1.45 as=2.175 pd=10.29 ps=15.435 m=4 mult=4
+XML1 dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 m=2 mult=2
+XML2 pg dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 m=2 mult=2
 
 * dominant pole on the mirror gates
 XCC vdd pg sky130_fd_pr__cap_mim_m3_1 W=40 L=40

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from trim.search import COMP_CODES, CUTOFF_HZ, PEAKING_LIMIT_DB, Response, Search
+from trim.search import COMP_CODES, CUTOFF_HZ, PEAKING_LIMIT_DB, PEAKING_POINTS, Response, Search
 
 FINE = np.logspace(5, np.log10(5e6), 400)
 STEP = 0.019
@@ -18,9 +18,11 @@ class SyntheticPart:
         self.true_cut = true_cut
         self.true_comp = true_comp
         self.calls = 0
+        self.points = 0
 
     def response(self, cut, comp, frequencies=FINE):
         self.calls += 1
+        self.points += len(frequencies)
         omega = 2 * np.pi * CUTOFF_HZ * (1 + STEP) ** (self.true_cut - cut)
         q_b = Q_B * (1 + 0.04 * max(self.true_comp - comp, 0) - 0.03 * max(comp - self.true_comp, 0))
         numerator = [omega ** 4]
@@ -68,13 +70,17 @@ def test_coarse_peaking_picks_the_code_a_fine_sweep_picks(true_comp):
     assert run(part).code_comp == expected
 
 
-def test_compensation_stops_at_the_first_passing_code():
-    part = SyntheticPart(15.0, true_comp=2.0)
-    search = Search(part, report=lambda line: None)
+@pytest.mark.parametrize("true_comp, walk", [(2.0, [4, 3, 2, 1]), (4.0, [4, 3]), (6.0, [4, 5, 6]),
+                                             (0.0, [4, 3, 2, 1, 0])])
+def test_compensation_walks_from_the_start_code(true_comp, walk):
+    part = SyntheticPart(15.0, true_comp=true_comp)
+    search = Search(part, report=lambda line: None, start_comp=4)
     result = search.run()
     peaking_steps = [step for step in result.steps if step[0] == "peaking"]
-    assert [step[2] for step in peaking_steps] == [0, 1, 2]
-    assert search.points == sum(response.frequency.size for response in search.cache.values())
+    assert [step[2] for step in peaking_steps] == walk
+    assert result.code_comp == round(true_comp)
+    assert search.points == part.points
+    assert search.simulated == part.calls
     assert search.points < 22 * 40
 
 
@@ -114,3 +120,20 @@ def test_recheck_near_its_start_needs_few_responses():
     part = SyntheticPart(17.4)
     Search(part, report=lambda line: None).recheck(4, 16)
     assert part.calls <= 3
+
+
+def test_a_cutoff_read_reuses_a_peaking_sweep_of_the_same_codes():
+    part = SyntheticPart(12.2)
+    search = Search(part, report=lambda line: None)
+    sweep = search.measure(12, 3, PEAKING_POINTS)
+    read = search.measure(12, 3)
+    assert part.calls == 1
+    assert read.relative_db() == pytest.approx(sweep.relative_db())
+    search.measure(13, 3)
+    assert part.calls == 2
+
+
+@pytest.mark.parametrize("true_comp, walk", [(0.0, [0]), (2.0, [0, 1, 2])])
+def test_compensation_walk_from_the_default_start(true_comp, walk):
+    result = run(SyntheticPart(15.0, true_comp=true_comp))
+    assert [step[2] for step in result.steps if step[0] == "peaking"] == walk

@@ -31,7 +31,8 @@ _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_
 
 # Lines that void a result, whatever ngspice returns
 FATAL = re.compile(r"^(stderr )?(error|fatal)|singular matrix|timestep too small|no convergence|"
-                   r"could not find a valid modelname|unknown subckt|simulation interrupted", re.I)
+                   r"could not find a valid modelname|unknown subckt|simulation interrupted|"
+                   r"cannot create a new element", re.I)
 
 
 def _library_path():

@@ -8,7 +8,8 @@ TARGET_DB = -3.01
 CUTOFF_HZ = 5.0e6
 REFERENCE_HZ = 1.0e5
 PEAKING_LIMIT_DB = 0.05
-START_COMP = 4
+# The compensation code that the cutoff is first set at: the code that parts trim to (design notes, Trim speed)
+START_COMP = 0
 CUT_BITS = 5
 COMP_CODES = range(8)
 CUT_MAX = (1 << CUT_BITS) - 1
@@ -63,11 +64,13 @@ class Result:
 class Search:
     """Cutoff and compensation search against any part that returns a Response for a code pair."""
 
-    def __init__(self, part, report=print):
+    def __init__(self, part, report=print, start_comp=START_COMP):
         self.part = part
+        self.start_comp = start_comp
         self.report = report
         self.cache = {}
         self.steps = []
+        self.simulated = 0
         self.points = 0
 
     def measure(self, cut, comp, frequencies=CUTOFF_POINTS):
@@ -75,9 +78,22 @@ class Search:
             raise ValueError(f"code pair {cut}, {comp} is outside the trim range")
         key = (cut, comp, len(frequencies))
         if key not in self.cache:
+            self.cache[key] = self._held(cut, comp, frequencies)
+        if self.cache[key] is None:
             self.cache[key] = self.part.response(cut, comp, frequencies)
+            self.simulated += 1
             self.points += len(frequencies)
         return self.cache[key]
+
+    def _held(self, cut, comp, frequencies):
+        """A response already simulated at this code pair that holds every frequency asked for, or None."""
+        for (held_cut, held_comp, _), response in self.cache.items():
+            if (held_cut, held_comp) != (cut, comp) or response is None:
+                continue
+            picked = [int(np.argmin(np.abs(response.frequency - frequency))) for frequency in frequencies]
+            if np.allclose(response.frequency[picked], frequencies, rtol=1e-9):
+                return Response(response.frequency[picked], response.gain[picked])
+        return None
 
     def _log(self, phase, cut, comp, value, decision):
         self.steps.append((phase, cut, comp, value, decision))
@@ -124,22 +140,36 @@ class Search:
         return chosen, False
 
     def compensation(self, cut):
-        """Step up from the least compensation and keep the first code whose peaking is within the limit."""
+        """Keep the least compensation code whose peaking is within the limit.
+
+        Peaking falls as the compensation rises, so the walk starts at the code the cutoff was set at: down while
+        the next lower code still passes, or up to the first code that passes. Each code then costs one response,
+        and a part that trims near the start code needs two or three."""
         peaks = {}
-        for comp in COMP_CODES:
+
+        def passes(comp):
             peaks[comp] = self.measure(cut, comp, PEAKING_POINTS).peaking_db()
             passing = peaks[comp] <= PEAKING_LIMIT_DB
             self._log("peaking", cut, comp, peaks[comp], "ok" if passing else "high")
-            if passing:
+            return passing
+
+        comp = self.start_comp
+        if passes(comp):
+            while comp > min(COMP_CODES) and passes(comp - 1):
+                comp -= 1
+            return comp, False
+        while comp < max(COMP_CODES):
+            comp += 1
+            if passes(comp):
                 return comp, False
         best = min(peaks, key=peaks.get)
         self._log("peaking", cut, best, peaks[best], "no code within the limit, least peaking taken")
         return best, True
 
     def run(self):
-        cut, _ = self.cutoff(START_COMP)
+        cut, _ = self.cutoff(self.start_comp)
         comp, comp_range = self.compensation(cut)
         cut, last_range = self.recheck(comp, cut)
         self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(last_range or comp_range)}, "
-                    f"{len(self.cache)} responses, {self.points} frequency points")
+                    f"{self.simulated} responses, {self.points} frequency points")
         return Result(cut, comp, bool(last_range or comp_range), list(self.steps))

@@ -1,11 +1,12 @@
 """The transistor netlist as a trimmable part, in one loaded ngspice session."""
 
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
 from trim.ngspice_shared import Session, SimulationError
-from trim.search import Response
+from trim.search import START_COMP, Response
 from trim.wire_loads import OUTPUT as WIRE_LOADS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,15 +38,45 @@ class TransistorPart:
 
     def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True):
         self.session = Session(log_path)
-        self.session.load(filter_netlist(header, netlist, levels, wire_loads, klu))
+        # ngspice's HSPICE mode expands the kit's binned devices about five times faster than its default mode.
+        # The two modes bin a device with nf > 1 differently, so every schematic device is one finger (nf = 1,
+        # copies by m), and both modes then give the same operating point and response (design notes, Bench speed).
+        self.session.command("set ngbehavior=hs")
+        self.netlist = filter_netlist(header, netlist, levels, wire_loads, klu)
+        self.session.load(self.netlist)
+        self.conditions = (TRIM_VDD, TRIM_TEMP, TRIM_VICM)
         self.vdd = None
-        self.codes = (16, 4)
-        self.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)
+        self.codes = (16, START_COMP)
+        self.set_conditions(*self.conditions)
+        self.requests = Counter()
+        self.reload_from_operating_point()
+
+    def reload_from_operating_point(self):
+        """Solve the operating point at the present pins and conditions, then reload with every node set to it.
+
+        Without a start, each operating point needs gmin stepping (about 2200 iterations, 10 s on the schematic);
+        from a start at the same compensation code the Newton iteration converges directly (about 4 s) after a
+        cutoff code change. A nodeset only starts the iteration: the solution is the same within ngspice's
+        tolerances. A start from another compensation code slows the iteration (about 20 s), and leaving the
+        moved nodes without a start is slower still, so the search reloads when it stays at a new code.
+        """
+        self.command("destroy all")
+        self.command("op")
+        nodes = [name for name in self.session.names() if name.startswith("xdut.") and "#" not in name]
+        if not nodes:
+            raise SimulationError("the operating point holds no node of the macro")
+        starts = [f".nodeset v({name})={self.session.vector(name)[0].real:.9g}" for name in nodes]
+        self.command("remcirc")
+        self.session.load(self.netlist + "\n" + "\n".join(starts))
+        self.vdd = None
+        self.set_conditions(*self.conditions)
+        self.start_comp = self.codes[1]
 
     def command(self, text, quiet=False):
         return self.session.command(text, quiet)
 
     def set_conditions(self, vdd, temp, vicm):
+        self.conditions = (vdd, temp, vicm)
         self.vdd = vdd
         self.command(f"alter vsupply dc={vdd}")
         self.command(f"option temp={temp}")
@@ -81,6 +112,10 @@ class TransistorPart:
         if frequencies.size < 2 or not np.allclose(steps, steps[0], rtol=1e-9):
             raise ValueError("the trim frequencies must form a linear sweep")
         self.set_codes(cut, comp)
+        if comp != self.start_comp:
+            self.requests[comp] += 1
+            if self.requests[comp] > 1:
+                self.reload_from_operating_point()
         self.command("destroy all")
         # ngspice returns one point for a two-point linear sweep, so ask for the midpoint too and drop it
         count = max(frequencies.size, 3)
