@@ -31,44 +31,47 @@ The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the c
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
 supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
 schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
-comes from the clean-clone run of `.ci/run` at commit 3010b65 (its table is build/signoff/saptrimlowpass/spec/table.md),
+comes from the clean-clone run of `.ci/run` at commit aee5e42 (its table is build/signoff/saptrimlowpass/spec/table.md),
 which ended SIGNOFF OPEN for this configuration.
 The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function -j 6` in the copy that
 `tools/extracted_run.py` made from commit ef864c4, in which the ten drawn cells run from their extraction (capacitance
 only). That run was stopped after the function bench and eight of the trim bench's nine points at 27 C (fast_hot at
 1.98 V did not finish), to leave the machine to CI, so its other points and rows have not been run on the extracted
-cells. Every locked row is met except the model's, which waits for the model, and the stretch row offset_sigma.
+cells. That copy predates the bias and reference mirrors' change from nf fingers to m copies (design notes, Bench
+speed), which moves the bias currents by up to 6 %. Every locked row is met except the model's, which waits for the model, and the stretch row offset_sigma.
 
 | Row | Figure | Limit | Schematic, worst | Where | Extracted, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | 20 MHz rejection against 1 MHz, tt | at least 40 dB | 49.98 dB | tt | 50.43 dB | tt | met |
-| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.79 dB | slow_cold, 0.8 V | 48.41 dB | slow_cold, 0.8 V | met |
-| function_gain | 1 MHz gain in the same transient | 0 +- 0.5 dB | -0.105 dB | tt, 0.8 V | -0.076 dB | fast_hot, 0.8 V | met |
-| cutoff | cutoff error after trim, 27 C, every supply | +-2.5 % | -1.32 % | tt, 1.62 V | +1.24 % | tt, 1.98 V (8 of 9 points) | met |
-| cutoff_drift | drift from the 27 C trim | +-10 % | -3.73 % | slow_cold, 85 C | not run | | met on the schematic |
-| dc_gain | DC gain after trim | 0 +- 0.5 dB | -0.059 dB | slow_cold, 85 C | -0.062 dB | fast_hot, 27 C (27 C points only) | met |
-| peaking | passband peaking | at most 0.5 dB | 0.047 dB | fast_hot, 85 C | 0.054 dB | fast_hot, 27 C (27 C points only) | met (stretch 0.2 dB met) |
-| attenuation | attenuation at 20 MHz | at least 40 dB | 46.78 dB | slow_cold, -40 C | 49.18 dB | slow_cold, 27 C (27 C points only) | met |
-| thd | THD, 500 kHz at 400 mVpp out | at most -40 dB | -51.94 dB | fast_hot, 1.0 V | not run | | met on the schematic |
+| function_tt | 20 MHz rejection against 1 MHz, tt | at least 40 dB | 49.89 dB | tt | 50.43 dB | tt | met |
+| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.74 dB | slow_cold, 0.8 V | 48.41 dB | slow_cold, 0.8 V | met |
+| function_gain | 1 MHz gain in the same transient | 0 +- 0.5 dB | -0.103 dB | tt, 0.8 V | -0.076 dB | fast_hot, 0.8 V | met |
+| cutoff | cutoff error after trim, 27 C, every supply | +-2.5 % | -1.28 % | tt, 1.62 V | +1.24 % | tt, 1.98 V (8 of 9 points) | met |
+| cutoff_drift | drift from the 27 C trim | +-10 % | -3.72 % | slow_cold, 85 C | not run | | met on the schematic |
+| dc_gain | DC gain after trim | 0 +- 0.5 dB | -0.061 dB | slow_cold, 85 C | -0.062 dB | fast_hot, 27 C (27 C points only) | met |
+| peaking | passband peaking | at most 0.5 dB | 0.042 dB | fast_hot, 85 C | 0.054 dB | fast_hot, 27 C (27 C points only) | met (stretch 0.2 dB met) |
+| attenuation | attenuation at 20 MHz | at least 40 dB | 46.73 dB | slow_cold, -40 C | 49.18 dB | slow_cold, 27 C (27 C points only) | met |
+| thd | THD, 500 kHz at 400 mVpp out | at most -40 dB | -52.24 dB | fast_hot, 1.0 V | not run | | met on the schematic |
 | noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 243.2 uV | fast_hot | not run | | met on the schematic |
 | noise_temperature | the same at -40, 27 and 85 C (project row) | at most 300 uV | 278.2 uV | slow_cold, 85 C | not run | | met on the schematic |
-| cmfb_pm | CMFB phase margin, codes 0 and 31 | at least 50 deg | 65.2 deg | fast_hot | not run | | met on the schematic |
-| output_cm | output common mode less 0.9 V | +-50 mV | +10.6 mV | slow_cold | not run | | met on the schematic |
-| bias_pm | replica and reference loop margins | at least 50 deg | 63.1 deg | slow_cold | not run | | met on the schematic |
+| cmfb_pm | CMFB phase margin, codes 0 and 31 | at least 50 deg | 65.3 deg | fast_hot | not run | | met on the schematic |
+| output_cm | output common mode less 0.9 V | +-50 mV | +10.1 mV | slow_cold | not run | | met on the schematic |
+| bias_pm | replica and reference loop margins | at least 50 deg | 62.8 deg | slow_cold | not run | | met on the schematic |
 | startup | settling after a 10 us supply ramp | at most 20 us | 3.05 us | slow_cold | not run | | met on the schematic |
 | dc_gain_mismatch | DC gain, 20 mismatch samples | 0 +- 0.5 dB | -0.120 dB | tt | not run | | met on the schematic |
 | output_cm_mismatch | output common mode, 20 samples | +-50 mV | -20.3 mV | tt | not run | | met on the schematic |
 | offset_sigma | untrimmed offset sigma (stretch) | at most 4 mV | 6.85 mV | tt | not run | | missed, stretch |
 | power | supply power, idle | at most 4 mW | 2.83 mW | tt | not run | | met on the schematic |
 | ota_headroom | tail margin, one gate at 0.67 V (project row) | at least 0 mV | 65.6 mV | slow_cold | not run | | met on the schematic |
-| cutoff_mismatch | cutoff error after trim, 20 samples, trim point (project row) | +-2.5 % | -1.15 % | tt | not run | | met on the schematic |
+| cutoff_mismatch | cutoff error after trim, 20 samples, trim point (project row) | +-2.5 % | -1.11 % | tt | not run | | met on the schematic |
 | peaking_mismatch | peaking after trim, 20 samples (project row) | at most 0.5 dB | 0 dB | tt | not run | | met on the schematic |
-| attenuation_mismatch | attenuation at 20 MHz after trim, 20 samples (project row) | at least 40 dB | 48.8 dB | tt | not run | | met on the schematic |
+| attenuation_mismatch | attenuation at 20 MHz after trim, 20 samples (project row) | at least 40 dB | 48.6 dB | tt | not run | | met on the schematic |
 | model_agreement | model cutoff against the transistors | +-3 % | | | | | pending, the model is not built |
 
 At the trim point the codes on the schematic are 15 (cutoff) and 0 (compensation) at tt, 4 and 0 at slow_cold, and
-30 and 0 at fast_hot. On the extracted cells they are 11 and 0, 2 and 0, and 24 and 2. The compensation sits at its lowest code at every corner, so the tap has no room below (see
-the design notes).
+30 and 0 at fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.29 %, 3.30 % and 1.86 %. The
+3.30 % at slow_cold is over the 2.7 % of review finding C1 (pending c1_step). On the extracted cells the codes are
+11 and 0, 2 and 0, and 24 and 2. The compensation sits at its lowest code at every corner, so the range has no room
+below (see the design notes).
 
 The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
 the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
