@@ -176,7 +176,7 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | Target | Runs | Where the result is kept |
 |---|---|---|
 | `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
-| `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (not run yet) |
+| `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (results in the design notes) |
 
 ## Sizing tables
 
