@@ -176,6 +176,7 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | Target | Runs | Where the result is kept |
 |---|---|---|
 | `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
+| `make mode-check CORNER=...` | the macro in ngspice's default and HSPICE modes, with their largest node and AC differences | build/mode_check/, quoted in doc/design_notes.rst |
 | `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (results in the design notes) |
 
 ## Sizing tables
