@@ -117,6 +117,15 @@ def bench_function(point):
     say(f"passband_gain_db = {gains[1e6]:.4f}")
 
 
+def gin_node(part, name):
+    """A node inside Gin's core: a subcircuit node on the schematic, a flattened name on the extracted cell."""
+    names = set(part.session.names())
+    for path in (f"xdut.xa.xgin.xc.{name}", f"xdut.xa.xgin.xc_{name}"):
+        if path in names:
+            return part.session.vector(path).real
+    raise SimulationError(f"Gin's core node {name} is in neither the schematic's nor the extraction's form")
+
+
 def bench_thd(point):
     part, _ = trimmed_part(point, "thd")
     frequency = 5e5
@@ -125,8 +134,7 @@ def bench_thd(point):
     amplitude, _ = tone(time, output, frequency, periods=4)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
     window = time >= time[-1] - 4 / frequency
-    tails = [part.session.vector(f"xdut.xa.xgin.xc.s{side}").real - part.session.vector(f"xdut.xa.xgin.xc.t{side}").real
-             for side in "pn"]
+    tails = [gin_node(part, f"s{side}") - gin_node(part, f"t{side}") for side in "pn"]
     say(f"gin_tail_vds_min_v = {min(tail[window].min() for tail in tails):.4f}")
     say(f"thd_db = {thd_db(time, output, frequency, periods=4):.3f}")
 

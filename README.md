@@ -33,44 +33,47 @@ supply or input common mode run at every combination of those at each corner. In
 schematic, with the extracted wiring between biquad A's cells (the pending list says why). The column "Schematic"
 comes from the clean-clone run of `.ci/run` at commit aee5e42 (its table is build/signoff/saptrimlowpass/spec/table.md),
 which ended SIGNOFF OPEN for this configuration.
-The column "Extracted" comes from `signoff sim signoff/saptrimlowpass.toml trim function -j 6` in the copy that
-`tools/extracted_run.py` made from commit ef864c4, in which the ten drawn cells run from their extraction (capacitance
-only). That run was stopped after the function bench and eight of the trim bench's nine points at 27 C (fast_hot at
-1.98 V did not finish), to leave the machine to CI, so its other points and rows have not been run on the extracted
-cells. That copy predates the bias and reference mirrors' change from nf fingers to m copies (design notes, Bench
-speed), which moves the bias currents by up to 6 %. Every locked row is met except the model's, which waits for the model, and the stretch row offset_sigma.
+The column "Extracted" comes from `make signoff-extracted` at commit 57a907b: `tools/extracted_run.py` copies the
+project to build/extracted_run, where the ten drawn cells run from their extraction (capacitance only) and the
+bias, reference, compensation bias, switch drivers and input RC from their schematics, and every row of this
+configuration ran there (56 minutes on 8 cores). Three benches cannot run on the extracted cells, because they probe
+or replace subcircuits inside the drawn cells that the extraction flattens: cmfb (rows cmfb_pm and output_cm) opens
+the CMFB loops at the sink gates, headroom probes a transconductor's tails, and thd probed Gin's tails by their
+subcircuit names. Its probe now takes either form, and thd was rerun alone on the extracted cells with
+`signoff sim signoff/saptrimlowpass.toml thd` in the same copy, which held that change of benches/filter_bench.py.
+Every locked row that ran is met except the model's, which waits for the model, and the stretch row offset_sigma.
 
 | Row | Figure | Limit | Schematic, worst | Where | Extracted, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | 20 MHz rejection against 1 MHz, tt | at least 40 dB | 49.89 dB | tt | 50.43 dB | tt | met |
-| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.74 dB | slow_cold, 0.8 V | 48.41 dB | slow_cold, 0.8 V | met |
-| function_gain | 1 MHz gain in the same transient | 0 +- 0.5 dB | -0.103 dB | tt, 0.8 V | -0.076 dB | fast_hot, 0.8 V | met |
-| cutoff | cutoff error after trim, 27 C, every supply | +-2.5 % | -1.28 % | tt, 1.62 V | +1.24 % | tt, 1.98 V (8 of 9 points) | met |
-| cutoff_drift | drift from the 27 C trim | +-10 % | -3.72 % | slow_cold, 85 C | not run | | met on the schematic |
-| dc_gain | DC gain after trim | 0 +- 0.5 dB | -0.061 dB | slow_cold, 85 C | -0.062 dB | fast_hot, 27 C (27 C points only) | met |
-| peaking | passband peaking | at most 0.5 dB | 0.042 dB | fast_hot, 85 C | 0.054 dB | fast_hot, 27 C (27 C points only) | met (stretch 0.2 dB met) |
-| attenuation | attenuation at 20 MHz | at least 40 dB | 46.73 dB | slow_cold, -40 C | 49.18 dB | slow_cold, 27 C (27 C points only) | met |
-| thd | THD, 500 kHz at 400 mVpp out | at most -40 dB | -52.24 dB | fast_hot, 1.0 V | not run | | met on the schematic |
-| noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 243.2 uV | fast_hot | not run | | met on the schematic |
-| noise_temperature | the same at -40, 27 and 85 C (project row) | at most 300 uV | 278.2 uV | slow_cold, 85 C | not run | | met on the schematic |
-| cmfb_pm | CMFB phase margin, codes 0 and 31 | at least 50 deg | 65.3 deg | fast_hot | not run | | met on the schematic |
-| output_cm | output common mode less 0.9 V | +-50 mV | +10.1 mV | slow_cold | not run | | met on the schematic |
-| bias_pm | replica and reference loop margins | at least 50 deg | 62.8 deg | slow_cold | not run | | met on the schematic |
-| startup | settling after a 10 us supply ramp | at most 20 us | 3.05 us | slow_cold | not run | | met on the schematic |
-| dc_gain_mismatch | DC gain, 20 mismatch samples | 0 +- 0.5 dB | -0.120 dB | tt | not run | | met on the schematic |
-| output_cm_mismatch | output common mode, 20 samples | +-50 mV | -20.3 mV | tt | not run | | met on the schematic |
-| offset_sigma | untrimmed offset sigma (stretch) | at most 4 mV | 6.85 mV | tt | not run | | missed, stretch |
-| power | supply power, idle | at most 4 mW | 2.83 mW | tt | not run | | met on the schematic |
-| ota_headroom | tail margin, one gate at 0.67 V (project row) | at least 0 mV | 65.6 mV | slow_cold | not run | | met on the schematic |
-| cutoff_mismatch | cutoff error after trim, 20 samples, trim point (project row) | +-2.5 % | -1.11 % | tt | not run | | met on the schematic |
-| peaking_mismatch | peaking after trim, 20 samples (project row) | at most 0.5 dB | 0 dB | tt | not run | | met on the schematic |
-| attenuation_mismatch | attenuation at 20 MHz after trim, 20 samples (project row) | at least 40 dB | 48.6 dB | tt | not run | | met on the schematic |
+| function_tt | 20 MHz rejection against 1 MHz, tt | at least 40 dB | 49.89 dB | tt | 50.34 dB | tt | met |
+| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.74 dB | slow_cold, 0.8 V | 48.34 dB | slow_cold, 0.8 V | met |
+| function_gain | 1 MHz gain in the same transient | 0 +- 0.5 dB | -0.103 dB | tt, 0.8 V | -0.075 dB | fast_hot, 0.8 V | met |
+| cutoff | cutoff error after trim, 27 C, every supply | +-2.5 % | -1.28 % | tt, 1.62 V | +1.25 % | tt, 1.98 V | met |
+| cutoff_drift | drift from the 27 C trim | +-10 % | -3.72 % | slow_cold, 85 C | -3.75 % | slow_cold, 85 C | met |
+| dc_gain | DC gain after trim | 0 +- 0.5 dB | -0.061 dB | slow_cold, 85 C | -0.061 dB | slow_cold, 85 C | met |
+| peaking | passband peaking | at most 0.5 dB | 0.042 dB | fast_hot, 85 C | 0.095 dB | fast_hot, 85 C | met (stretch 0.2 dB met) |
+| attenuation | attenuation at 20 MHz | at least 40 dB | 46.73 dB | slow_cold, -40 C | 47.71 dB | fast_hot, -40 C | met |
+| thd | THD, 500 kHz at 400 mVpp out | at most -40 dB | -52.24 dB | fast_hot, 1.0 V | -52.13 dB (rerun) | fast_hot, 1.0 V | met |
+| noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 243.2 uV | fast_hot | 244.3 uV | fast_hot | met |
+| noise_temperature | the same at -40, 27 and 85 C (project row) | at most 300 uV | 278.2 uV | slow_cold, 85 C | 288.6 uV | slow_cold, 85 C | met |
+| cmfb_pm | CMFB phase margin, codes 0 and 31 | at least 50 deg | 65.3 deg | fast_hot | cannot run | | met on the schematic |
+| output_cm | output common mode less 0.9 V | +-50 mV | +10.1 mV | slow_cold | cannot run | | met on the schematic |
+| bias_pm | replica and reference loop margins | at least 50 deg | 62.8 deg | slow_cold | 53.4 deg | slow_cold | met |
+| startup | settling after a 10 us supply ramp | at most 20 us | 3.05 us | slow_cold | 3.29 us | slow_cold | met |
+| dc_gain_mismatch | DC gain, 20 mismatch samples | 0 +- 0.5 dB | -0.120 dB | tt | -0.120 dB | tt | met |
+| output_cm_mismatch | output common mode, 20 samples | +-50 mV | -20.3 mV | tt | +25.0 mV | tt | met |
+| offset_sigma | untrimmed offset sigma (stretch) | at most 4 mV | 6.85 mV | tt | 11.33 mV | tt | missed, stretch |
+| power | supply power, idle | at most 4 mW | 2.83 mW | tt | 2.83 mW | tt | met |
+| ota_headroom | tail margin, one gate at 0.67 V (project row) | at least 0 mV | 65.6 mV | slow_cold | cannot run | | met on the schematic |
+| cutoff_mismatch | cutoff error after trim, 20 samples, trim point (project row) | +-2.5 % | -1.11 % | tt | -1.20 % | tt | met |
+| peaking_mismatch | peaking after trim, 20 samples (project row) | at most 0.5 dB | 0 dB | tt | 0.019 dB | tt | met |
+| attenuation_mismatch | attenuation at 20 MHz after trim, 20 samples (project row) | at least 40 dB | 48.6 dB | tt | 49.6 dB | tt | met |
 | model_agreement | model cutoff against the transistors | +-3 % | | | | | pending, the model is not built |
 
 At the trim point the codes on the schematic are 15 (cutoff) and 0 (compensation) at tt, 4 and 0 at slow_cold, and
 30 and 0 at fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.29 %, 3.30 % and 1.86 %. The
 3.30 % at slow_cold is over the 2.7 % of review finding C1 (pending c1_step). On the extracted cells the codes are
-11 and 0, 2 and 0, and 24 and 2. The compensation sits at its lowest code at every corner, so the range has no room
+11 and 0, 2 and 0, and 24 and 2, with steps of 2.59 %, 3.50 % and 2.04 %. The compensation sits at its lowest code at every corner, so the range has no room
 below (see the design notes).
 
 The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
@@ -139,10 +142,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Bench | Kind | Prints |
 |---|---|---|
-| function | trim, then a transient of a 1 MHz and a 20 MHz tone, 200 mVpp each | rejection_db, passband_gain_db |
+| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.74 dB | slow_cold, 0.8 V | 48.34 dB | slow_cold, 0.8 V | met |
 | trim | trim at 1.80 V and 27 C, AC at the point's supply and temperature | cutoff_error_pct, drift_pct, dc_gain_db, peaking_db, atten_20mhz_db, code_cutoff, code_comp, out_of_range |
 | thd | trim, then 500 kHz at 400 mVpp differential output | thd_db, gin_tail_vds_min_v |
-| noise | trim, then .noise | noise_uvrms, noise_share_BLOCK_pct |
+| noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 243.2 uV | fast_hot | 244.3 uV | fast_hot | met |
 | cmfb | four CMFB loops opened at the sink gates (Tian), cutoff codes 0 and 31 | phase_margin_deg, output_cm_error_mv |
 | bias | replica loop at compensation codes 0 and 7 with cutoff codes 0 and 31, and the reference loop | phase_margin_deg |
 | startup (deck) | 10 us ramp of supply, bench current, input and pins | settle_us |
