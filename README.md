@@ -142,10 +142,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Bench | Kind | Prints |
 |---|---|---|
-| function | same, input common mode 0.8 and 1.0 V | at least 40 dB | 46.74 dB | slow_cold, 0.8 V | 48.34 dB | slow_cold, 0.8 V | met |
-| trim | trim at 1.80 V and 27 C, AC at the point's supply and temperature | cutoff_error_pct, drift_pct, dc_gain_db, peaking_db, atten_20mhz_db, code_cutoff, code_comp, out_of_range |
+| function | trim, then a transient of a 1 MHz and a 20 MHz tone, 200 mVpp each | rejection_db, passband_gain_db |
+| trim | trim at 1.80 V and 27 C, AC at the point's supply and temperature | cutoff_error_pct, drift_pct, dc_gain_db, peaking_db, atten_20mhz_db, code_cutoff, code_comp, out_of_range, step_pct |
 | thd | trim, then 500 kHz at 400 mVpp differential output | thd_db, gin_tail_vds_min_v |
-| noise | output noise, 10 kHz to 5 MHz | at most 300 uV | 243.2 uV | fast_hot | 244.3 uV | fast_hot | met |
+| noise | trim, then .noise | noise_uvrms, noise_share_BLOCK_pct |
 | cmfb | four CMFB loops opened at the sink gates (Tian), cutoff codes 0 and 31 | phase_margin_deg, output_cm_error_mv |
 | bias | replica loop at compensation codes 0 and 7 with cutoff codes 0 and 31, and the reference loop | phase_margin_deg |
 | startup (deck) | 10 us ramp of supply, bench current, input and pins | settle_us |
