@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim test layout crossings trim-mismatch signoff signoff-extracted mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim model-parameters test layout crossings trim-mismatch signoff signoff-extracted datasheet mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -14,8 +14,17 @@ setup:
 tables: setup
 	$(PYTHON) tools/gmid_tables.py --jobs 2
 
+# MODEL=1 trims the fitted model instead of the transistors, in seconds
 trim: setup
+ifeq ($(MODEL),1)
+	$(PYTHON) -m model trim --corner $(CORNER)
+else
 	$(PYTHON) -m trim --corner $(CORNER)
+endif
+
+# fit the model to block runs at the trim point of each process corner (model/parameters/)
+model-parameters: setup
+	for corner in $(BLOCK_CORNERS); do $(PYTHON) -m model fit --corner $$corner || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +60,11 @@ signoff:
 signoff-extracted: layout
 	$(PYTHON) tools/extracted_run.py
 	cd build/extracted_run && signoff run signoff/saptrimlowpass.toml
+
+# datasheet and the README's results from a named sign-off run, with an optional make trim log
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "make datasheet needs RUN=FOLDER NAME=\"run name\""; exit 1; }
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --name "$(NAME)" $(if $(TRIM_LOG),--trim-log "$(TRIM_LOG)" --trim-name "$(TRIM_NAME)")
 
 # the macro in ngspice's default and HSPICE modes, compared at one corner
 mode-check:

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from trim.measure import cutoff_hz, integrated_noise, thd_db, tone  # noqa: E402
-from trim.ngspice_shared import SimulationError  # noqa: E402
+from trim.ngspice_shared import GENERATOR, SimulationError  # noqa: E402
 from trim.search import CUT_MAX, CUTOFF_HZ, Search  # noqa: E402
 from trim.transistor import TRIM_TEMP, TRIM_VDD, TRIM_VICM, TransistorPart  # noqa: E402
 
@@ -144,10 +143,6 @@ def block_of(name):
         if f".xdut.{path}" in name:
             return block
     return "other"
-
-
-# Generator vectors that ngspice writes beside each device's own total
-GENERATOR = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(1overf|thermal))$")
 
 
 def bench_noise(point):

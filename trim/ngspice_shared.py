@@ -34,6 +34,9 @@ FATAL = re.compile(r"^(stderr )?(error|fatal)|singular matrix|timestep too small
                    r"could not find a valid modelname|unknown subckt|simulation interrupted|"
                    r"cannot create a new element", re.I)
 
+# Generator vectors that ngspice's .noise writes beside each device's own total
+GENERATOR = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(1overf|thermal))$")
+
 
 def _library_path():
     for candidate in (os.environ.get("NGSPICE_LIBRARY"), ctypes.util.find_library("ngspice"),

@@ -36,13 +36,14 @@ def filter_netlist(header, netlist=None, levels=None, wire_loads=None, klu=True)
 class TransistorPart:
     """Sets pins, supply, temperature and input common mode, and returns AC responses."""
 
-    def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True):
-        self.session = Session(log_path)
+    def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True, session=None,
+                 extra=""):
+        self.session = session or Session(log_path)
         # ngspice's HSPICE mode expands the kit's binned devices about five times faster than its default mode.
         # The two modes bin a device with nf > 1 differently, so every schematic device is one finger (nf = 1,
         # copies by m), and both modes then give the same operating point and response (design notes, Bench speed).
         self.session.command("set ngbehavior=hs")
-        self.netlist = filter_netlist(header, netlist, levels, wire_loads, klu)
+        self.netlist = filter_netlist(header, netlist, levels, wire_loads, klu) + ("\n" + extra if extra else "")
         self.session.load(self.netlist)
         self.conditions = (TRIM_VDD, TRIM_TEMP, TRIM_VICM)
         self.vdd = None
