@@ -125,8 +125,8 @@ fewer than ``sapt_cap_array`` (n2), because n1 and n3 carry about 250 fF more of
      - 2.55 um
      - switch length of every whole n4 unit
    * - ``n4_part_side``, ``n4_part_switch_length``
-     - 5.35 um, 3.9 um
-     - the n4 part unit (0.511 of a unit) and its switch, as long as the plate allows
+     - 6.5 um, 3.41 um
+     - the n4 part unit (0.75 of a unit) and its switch, longer by the plate's area ratio
 
 A tile is 3.06 um wider and 7.15 um taller than its MIM.
 

@@ -8,8 +8,8 @@ set switch_width 0.5
 set switch_length 2.29
 set n4_base_units 14
 set n4_switch_length 2.55
-set n4_part_side 5.35
-set n4_part_switch_length 3.9
+set n4_part_side 6.5
+set n4_part_switch_length 3.41
 
 # Set the tile geometry
 # Plates of neighbouring tiles stay 1.2 um apart, because capm.11 wants 1.34 um from a MIM to any

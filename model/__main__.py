@@ -75,13 +75,37 @@ def trim_corner(corner):
     return 0
 
 
+def compensation_corner(corner):
+    """Q of each biquad from the model's poles at every compensation code, at the trimmed cutoff code.
+
+    The tester's rule reads peaking only, so it cannot see a Q below the design value; the poles can."""
+    parameters = Parameters.from_json(parameter_file(corner).read_text())
+    model = Filter(parameters)
+    cut = Search(ModelPart(parameters), report=lambda line: None).run().code_cutoff
+    print(f"model at {corner}, cutoff code {cut}: Q of each biquad from its poles (design 0.5412 and 1.3066)")
+    frequency = np.logspace(4, np.log10(3e7), 241)
+    for comp in range(8):
+        system, _ = model.state_space(cut, comp)
+        pairs = sorted(abs(pole) / (-2 * pole.real) for pole in system.poles()
+                       if pole.imag > 0 and 2 * np.pi * 2e6 < abs(pole) < 2 * np.pi * 1.2e7)
+        if len(pairs) != 2:
+            raise ValueError(f"expected two pole pairs near the cutoff at compensation code {comp}, found {len(pairs)}")
+        response = model.response(cut, comp, frequency)
+        reference = response.gain_db(1e4)
+        print(f"comp {comp}: Q_A {pairs[0]:.4f}  Q_B {pairs[1]:.4f}  peaking {max(response.peaking_db(1e4, 5e6), 0):.3f} dB"
+              f"  20 MHz {reference - response.gain_db(2e7):.2f} dB down")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="SapTrimLowpass model")
-    parser.add_argument("action", choices=["fit", "trim"])
+    parser.add_argument("action", choices=["fit", "trim", "compensation"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     args = parser.parse_args()
     if args.action == "fit":
         return fit_corner(args.corner)
+    if args.action == "compensation":
+        return compensation_corner(args.corner)
     return trim_corner(args.corner)
 
 

@@ -157,11 +157,9 @@ Xbase10 top vp vss sapt_cap_unit lsw=2.55
 Xbase11 top vp vss sapt_cap_unit lsw=2.55
 Xbase12 top vp vss sapt_cap_unit lsw=2.55
 Xbase13 top vp vss sapt_cap_unit lsw=2.55
-* part unit of 0.511
-* Its switch is only 1.53 times longer, because a longer one would put the drain via outside the small plate, so
-* its branch tau is 0.78 of the others. The part unit is 1 % of the node, which moves the node's phase lead by
-* less than 0.3 %.
-Xbasepart top vp vss sapt_cap_unit side=5.35 lsw=3.9
+* part unit of 0.75, which centres C4/C3 between the capacitance corners, because the ADC load does not
+* follow the MIM corner as the base units do
+Xbasepart top vp vss sapt_cap_unit side=6.5 lsw=3.41 $ switch longer by the plate's area ratio, same branch tau
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit lsw=2.55
