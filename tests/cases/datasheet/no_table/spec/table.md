@@ -1,0 +1,1 @@
+signoff stopped before the spec rows: the configuration could not be read.
