@@ -200,6 +200,32 @@ session. The benches include benches/wire_loads.spice, which `python3 -m trim.wi
 configuration: the estimated wire loads of drawn cells that still run as schematics, and the wiring between biquad A's
 cells from its extraction. A test fails when the committed file is out of date.
 
+## Model
+
+The Python model (model/, numpy, scipy and control) is the state-space form of the node equations of the four
+integrator pairs, with the input pole ahead of Gin and the ADC load on n4. Every parameter comes from ngspice runs
+of the blocks at the same corner.
+
+| Parameter | Block run |
+|---|---|
+| G, lead and lag of each copy, (1 + s lead)/(1 + s lag) | each transconductor variant with the bias mirror and its outputs held at 0.9 V, AC from 1 to 20 MHz |
+| input pole | sapt_input_rc driven through 200 Ohm into Gin |
+| base and step branch of each array, C in series with Rd | the three arrays at codes 0 and 31, 5 MHz, under the compensation bias at each of its eight codes |
+| fixed capacitance and conductance of each node | the macro: the admittance matrix of the four node pairs at codes 0 and 31, less what the model already carries |
+| noise | .noise of each transconductor (its core referred to the input, each copy's legs at its output), of each CMFB into its held node pair, and of the input network; 4kT Rd of each switch branch |
+
+The block decks carry the same estimated wire loads as the benches. The model answers the tester search through
+the same `response(cut, comp, frequencies)` method as the transistors, so `make trim MODEL=1` trims it with the
+same printed steps. `make model-parameters` writes the fitted parameters of each process corner at 1.80 V and 27 C
+to model/parameters/ (generated files, each naming its command and commit), which `make trim MODEL=1` and
+`make sweeps` read. `python3 -m model compensation --corner tt` prints the Q of each biquad from the model's poles
+at every compensation code.
+
+The bench model refits everything at the corner that signoff gives, trims the model, runs one AC sweep of the
+transistors at the model's codes and prints the agreement of the two cutoffs (row model_agreement), the fitted
+Q_A, Q_B and C4/C3 at the trimmed code (project rows within 2 % of 0.5412, 1.3066 and 1), and the model's
+integrated noise with the output pair's kT/C beside it.
+
 ## Layout
 
 `make layout` runs one Magic script a family (layout/cap_array.tcl, layout/ota.tcl, layout/cmfb.tcl) for every
@@ -222,6 +248,8 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
 | `make mode-check CORNER=...` | the macro in ngspice's default and HSPICE modes, with their largest node and AC differences | build/mode_check/, quoted in doc/design_notes.rst |
 | `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (results in the design notes) |
+| `make sweeps` | the model's cutoff against code at every corner, the model trim over 1000 mismatch parts, THD against amplitude from the large-signal model with a transistor check at 400 mVpp, and the dc deck over 200 mismatch samples | build/sweeps/ (CSV and a summary each, quoted in the design notes) |
+| `make datasheet RUN=... NAME=...` | doc/datasheet.rst and the results table above from a sign-off run's spec/table.md | doc/datasheet.rst, README.md |
 
 ## Sizing tables
 
@@ -238,7 +266,8 @@ about 40 uA over L, at 10 kHz, 100 kHz, 1 MHz and 10 MHz.
 | layout/ | one Magic script a drawn family, and the biquad A assembly |
 | benches/ | the bench ports of the macro, the filter and macro benches, the decks, the cell decks (cells/) and block benches (blocks/) |
 | trim/ | the tester procedure, the ngspice session, the measurement code and the wire-load file's generator |
-| tools/ | corner headers, the sizing tables, the block bench runner, the datasheet generator and the plot scripts |
+| model/ | the Python model, its block runs and fit, the large-signal and mismatch variants, and the fitted parameters of each corner (model/parameters/, generated) |
+| tools/ | corner headers, the sizing tables, the block bench runner, the long sweeps, the datasheet generator and the plot scripts |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | the datasheet (generated) with its plots, the design review table, the design notes and the floorplan |
-| tests/ | pytest cases for the measurement, search and wire-load code, and the planted faults (tests/cases/faults/) |
+| tests/ | pytest cases for the measurement, search, wire-load, model, sweep and datasheet code, and the planted faults (tests/cases/faults/) |
