@@ -121,5 +121,25 @@ crossings:
 	  $(PYTHON) benches/filter_bench.py trim --corner $$corner | tee -a build/crossings/$$corner.txt || exit 1; \
 	done
 
+# long sweeps of the model and the schematic, outside CI, into build/sweeps/
+DC_SAMPLES ?= 200
+DC_JOBS ?=
+SWEEPS = cutoff_code trim_yield thd_amplitude dc_mismatch
+.PHONY: sweeps $(SWEEPS:%=sweep-%)
+
+sweeps: $(SWEEPS:%=sweep-%)
+
+sweep-cutoff_code sweep-trim_yield sweep-thd_amplitude: sweep-%: setup
+	$(PYTHON) tools/sweeps.py $*
+
+# signoff sim runs first, and its exit code is kept for the collector, which fails on a non-zero one
+sweep-dc_mismatch: setup
+	mkdir -p build/sweeps
+	rm -f build/sweeps/dc_mismatch.status
+	date +%s > build/sweeps/dc_mismatch.start
+	{ signoff sim signoff/saptrimlowpass.toml dc --corner tt --samples $(DC_SAMPLES) --out build/sweeps/dc_mismatch $(if $(DC_JOBS),-j $(DC_JOBS)); \
+	  echo $$? > build/sweeps/dc_mismatch.status; } 2>&1 | tee build/sweeps/dc_mismatch.log
+	$(PYTHON) tools/sweeps.py dc_mismatch --samples $(DC_SAMPLES)
+
 clean:
 	rm -rf build
