@@ -34,6 +34,7 @@ class Point:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.vicm = float(os.environ.get("SIGNOFF_VICM", "0.9"))
             self.name = os.environ.get("SIGNOFF_CORNER", "?")
+            self.mismatch = "MC_MM_SWITCH=1" in Path(self.header).read_text()
         else:
             from corners import CORNERS, header
             spec = CORNERS[corner]
@@ -43,6 +44,7 @@ class Point:
             Path(self.header).write_text(header(corner))
             self.netlist = None
             self.vdd, self.temp, self.vicm, self.name = spec["vdd"], spec["temp"], 0.9, corner
+            self.mismatch = False
 
 
 def say(text):
@@ -64,9 +66,11 @@ def bench_trim(point):
     response = part.ac(1e4, 3e7, 80)
     reference = response.gain_db(1e4)
     cutoff = cutoff_hz(response.frequency, response.gain, 1e4)
-    part.set_conditions(point.vdd, TRIM_TEMP, point.vicm)
-    at_trim_temp = part.ac(1e4, 3e7, 80)
-    cutoff_27 = cutoff_hz(at_trim_temp.frequency, at_trim_temp.gain, 1e4)
+    cutoff_27 = cutoff
+    if abs(point.temp - TRIM_TEMP) > 0.01:
+        part.set_conditions(point.vdd, TRIM_TEMP, point.vicm)
+        at_trim_temp = part.ac(1e4, 3e7, 80)
+        cutoff_27 = cutoff_hz(at_trim_temp.frequency, at_trim_temp.gain, 1e4)
     say(f"cutoff {cutoff / 1e6:.4f} MHz at the point, {cutoff_27 / 1e6:.4f} MHz at 27 C")
     say(f"cutoff_error_pct = {100 * (cutoff / CUTOFF_HZ - 1):.3f}")
     say(f"drift_pct = {100 * (cutoff / cutoff_27 - 1):.3f}")
@@ -76,6 +80,14 @@ def bench_trim(point):
     say(f"code_cutoff = {result.code_cutoff}")
     say(f"code_comp = {result.code_comp}")
     say(f"out_of_range = {int(result.out_of_range)}")
+
+    # The step is taken at the trim conditions, so every point of a corner would print the same figure, and a
+    # mismatch sample is not the corner's own part; only the nominal run at the trim point prints it.
+    at_trim_point = abs(point.vdd - TRIM_VDD) < 1e-6 and abs(point.temp - TRIM_TEMP) < 0.01
+    if point.mismatch or not at_trim_point:
+        say("step_pct is printed by the nominal run at 1.80 V and 27 C")
+        return
+
     # relative cutoff step to the next code up (down at the top code), at the trim conditions
     neighbour = result.code_cutoff + 1 if result.code_cutoff < CUT_MAX else result.code_cutoff - 1
     part.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)

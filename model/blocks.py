@@ -389,8 +389,8 @@ def fit(header, netlist, session, vdd, temp, report=print, log_path=None):
     transconductors, input_gain, input_tau, input_noise = runs.transconductors()
     sinks = runs.cmfb_noise()
     arrays = runs.arrays()
-    part = TransistorPart(header, netlist, log_path, session=session, extra=level_lines())
-    part.set_conditions(vdd, temp, 0.9)
+    # start the macro at the corner's own point, so that its nodesets hold for every analysis that follows
+    part = TransistorPart(header, netlist, log_path, session=session, extra=level_lines(), conditions=(vdd, temp, 0.9))
     nodes = runs.level(part, transconductors, arrays)
     for node in NODES:
         nodes[node].sink_noise = sinks[node]
