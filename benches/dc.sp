@@ -11,9 +11,8 @@ set num_threads=1
 save vdd srcp srcn outp outn xdut.vref
 
 * reach the operating point through a 10 us ramp, as at power-up
-op
-let supply = v(vdd)
-let common = v(srcp)
+let supply = @vsupply[dc]
+let common = @vinp[dc]
 set supply = "$&supply"
 set common = "$&common"
 alter @vsupply[pwl] = [ 0 0 10u $supply ]

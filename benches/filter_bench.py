@@ -101,10 +101,11 @@ def bench_trim(point):
 
 
 def tone_transient(part, point, tones, analysis):
-    """Reload with new tone parameters, return to the point's conditions and run one transient."""
-    for name, value in tones.items():
-        part.command(f"alterparam {name}={value}")
-    part.command("reset")
+    """Set the tone sources (tone number: peak differential amplitude and frequency), return to the point's
+    conditions and run one transient."""
+    for number, (peak, frequency) in tones.items():
+        for side, sign in (("p", 1), ("n", -1)):
+            part.command(f"alter @vtone{number}{side}[sin] = [ 0 {sign * peak / 2:.9g} {frequency:.9g} ]")
     part.set_conditions(point.vdd, point.temp, point.vicm)
     part.command("destroy all")
     part.command(analysis)
@@ -115,7 +116,7 @@ def tone_transient(part, point, tones, analysis):
 def bench_function(point):
     part, _ = trimmed_part(point, "function")
     # set 200 mVpp differential for each tone
-    time, output = tone_transient(part, point, {"tone1_peak": 0.1, "tone2_peak": 0.1}, "tran 1n 3.5u 0 1n")
+    time, output = tone_transient(part, point, {1: (0.1, 1e6), 2: (0.1, 2e7)}, "tran 1n 3.5u 0 1n")
     source = (part.session.vector("srcp2") - part.session.vector("srcn2")).real
     gains = {}
     for frequency in (1e6, 2e7):
@@ -141,7 +142,7 @@ def bench_thd(point):
     part, _ = trimmed_part(point, "thd")
     frequency = 5e5
     # set 400 mVpp differential at the output
-    time, output = tone_transient(part, point, {"tone1_peak": 0.2, "tone1_freq": frequency}, "tran 2n 10u 0 2n")
+    time, output = tone_transient(part, point, {1: (0.2, frequency)}, "tran 2n 10u 0 2n")
     amplitude, _ = tone(time, output, frequency, periods=4)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
     window = time >= time[-1] - 4 / frequency

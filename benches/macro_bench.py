@@ -56,16 +56,17 @@ def probe_lines(tag, driver=None):
             f"iprobe_{tag} vss lx_{tag} dc 0 ac 0")
 
 
-def loop_part(point, tag, replacements, renamed_nets=()):
-    """Load the macro with opened levels; wire loads on nets that the opening renames follow them."""
+def loop_part(point, tag, replacements, renamed_nets=(), codes=None):
+    """Load the macro with opened levels; wire loads on nets that the opening renames follow them.
+
+    The part starts at the point's conditions and the first codes that the bench reads, so that the nodesets of its
+    operating point hold for the analyses that follow."""
     levels = opened_levels(replacements)
     wire_loads = WIRE_LOADS.read_text()
     for old, new in renamed_nets:
         wire_loads = re.sub(rf" {re.escape(old)} ", f" {new} ", wire_loads)
-    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", levels=levels,
-                          wire_loads=wire_loads)
-    part.set_conditions(point.vdd, point.temp, point.vicm)
-    return part
+    return TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", levels=levels,
+                          wire_loads=wire_loads, conditions=(point.vdd, point.temp, point.vicm), codes=codes)
 
 
 def measure_loop(part, tag, path):
@@ -99,7 +100,7 @@ def bench_cmfb(point):
             probe_lines(node)])
         replacements.setdefault(level, []).append((line, new))
     say(f"cmfb: {point.name}, {point.vdd} V {point.temp} C, four CMFB loops opened at the sink gates")
-    part = loop_part(point, "cmfb", replacements, renamed)
+    part = loop_part(point, "cmfb", replacements, renamed, codes=(0, 4))
     for code in (0, 31):
         part.set_codes(code, 4)
         part.command("op")
@@ -121,8 +122,13 @@ def bench_bias(point):
          "xrefa vdd vss ly_ref ref_a ref_b ref_nb sapt_vcm_ref_amp\n" + probe_lines("ref")),
     ]}
     say(f"bias: {point.name}, {point.vdd} V {point.temp} C, replica loop and reference loop opened")
-    part = loop_part(point, "bias", replacements)
+    part = loop_part(point, "bias", replacements, codes=(0, 0))
     for comp in (0, 7):
+        # a new compensation code moves every switch gate, and the operating point then converges slowly from
+        # the old nodesets, so the part starts again from its own solution there
+        if comp != part.start_comp:
+            part.set_codes(0, comp)
+            part.reload_from_operating_point()
         for cut in (0, 31):
             part.set_codes(cut, comp)
             margin, crossover = measure_loop(part, "rep", "")
@@ -149,8 +155,8 @@ def ramp_sources(part, vdd, vicm, ramp, codes):
 
 def point_transient(point, tag, analysis, ramp=None):
     """Load the macro at mid codes and the point's conditions, optionally ramp it up, and run one transient."""
-    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log")
-    part.set_conditions(point.vdd, point.temp, point.vicm)
+    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log",
+                          conditions=(point.vdd, point.temp, point.vicm))
     if ramp:
         ramp_sources(part, point.vdd, point.vicm, ramp, (16, 4))
     part.command("destroy all")

@@ -11,9 +11,8 @@ set num_threads=1
 save vdd srcp outp outn xdut.vp xdut.vref xdut.b0 xdut.b1 xdut.b2 xdut.b3 xdut.b4
 
 * read the point's supply and input common mode
-op
-let supply = v(vdd)
-let common = v(srcp)
+let supply = @vsupply[dc]
+let common = @vinp[dc]
 set supply = "$&supply"
 set common = "$&common"
 

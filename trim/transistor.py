@@ -37,7 +37,7 @@ class TransistorPart:
     """Sets pins, supply, temperature and input common mode, and returns AC responses."""
 
     def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True, session=None,
-                 extra="", conditions=None):
+                 extra="", conditions=None, codes=None):
         self.session = session or Session(log_path)
         # ngspice's HSPICE mode expands the kit's binned devices about five times faster than its default mode.
         # The two modes bin a device with nf > 1 differently, so every schematic device is one finger (nf = 1,
@@ -47,7 +47,7 @@ class TransistorPart:
         self.session.load(self.netlist)
         self.conditions = conditions or (TRIM_VDD, TRIM_TEMP, TRIM_VICM)
         self.vdd = None
-        self.codes = (16, START_COMP)
+        self.codes = codes or (16, START_COMP)
         self.set_conditions(*self.conditions)
         self.requests = Counter()
         self.reload_from_operating_point()
