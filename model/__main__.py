@@ -1,7 +1,6 @@
 """Fit the model to block runs, or trim it with the tester procedure."""
 
 import argparse
-import subprocess
 import sys
 import time
 
@@ -13,6 +12,7 @@ from trim.search import Search
 from trim.transistor import ROOT, TRIM_TEMP, TRIM_VDD
 
 sys.path.insert(0, str(ROOT / "tools"))
+from checkout import checkout  # noqa: E402
 from corners import CORNERS, header  # noqa: E402
 
 PARAMETERS = ROOT / "model" / "parameters"
@@ -27,8 +27,7 @@ def fit_corner(corner):
     from model.blocks import fit
     from trim.ngspice_shared import Session
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = checkout()[0] or "unknown"
     folder = ROOT / "build" / "model" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, temp=TRIM_TEMP, vdd=TRIM_VDD))

@@ -3,7 +3,7 @@
 import numpy as np
 
 from model.filter import ADC_CAPACITANCE, ADC_RESISTANCE, ARRAY_OF_NODE, COMP_CODES, COPIES, NODES, Array, Copy, \
-    Node, Parameters, Transconductor
+    Filter, Node, Parameters, Transconductor
 from trim.ngspice_shared import GENERATOR, SimulationError
 from trim.transistor import ROOT, TransistorPart, leaf_files
 from trim.wire_loads import extracted_cells, parse_subcircuits, wire_load_lines
@@ -87,11 +87,16 @@ def cmfb_deck(header, netlist):
     return "\n".join(with_wire_loads(lines))
 
 
-def array_deck(header, netlist):
-    lines = [".title array blocks", f".include {header}", *cell_lines(netlist), *bias_lines()]
+def compensation_lines(title, header, netlist):
+    """Head of an array deck: the bias mirror and the compensation bias on pins vc0 to vc2, driving vp."""
+    lines = [f".title {title}", f".include {header}", *cell_lines(netlist), *bias_lines()]
     lines += [f"vhold_{name} ib_{name} 0 dc 0.7" for name in ("gin", "a1", "a2", "b1", "b2", "cm1", "cm2", "cm3",
                                                               "cm4")]
-    lines += ["vc0 c0 0 dc 0", "vc1 c1 0 dc 0", "vc2 c2 0 dc 0", "xcomp vdd 0 ib_comp c0 c1 c2 vp sapt_comp_bias"]
+    return lines + ["vc0 c0 0 dc 0", "vc1 c1 0 dc 0", "vc2 c2 0 dc 0", "xcomp vdd 0 ib_comp c0 c1 c2 vp sapt_comp_bias"]
+
+
+def array_deck(header, netlist):
+    lines = compensation_lines("array blocks", header, netlist)
     for kind, cell in ARRAY_CELLS.items():
         for code in LEVEL_CODES:
             bits = " ".join("vp" if code >> bit & 1 else "0" for bit in range(5))
@@ -328,7 +333,6 @@ class BlockRuns:
         inverse is the admittance matrix. Its diagonal less the array, the damping copy and the ADC load is the
         fixed capacitance and conductance of the node: device, wiring and every capacitor that no switch reaches.
         """
-        from model.filter import Filter
         self.report("level run: node admittance inside the macro at two cutoff codes")
         part.command("alter @vinp[acmag]=0")
         part.command("alter @vinn[acmag]=0")

@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from model.blocks import ARRAY_CELLS, ARRAY_HZ, BlockRuns, bias_lines, branch, cell_lines
+from model.blocks import ARRAY_CELLS, ARRAY_HZ, BlockRuns, branch, compensation_lines
 from model.filter import ADC_CAPACITANCE, ARRAY_OF_NODE, COMP_CODES, COPIES, NODES, Filter, Transconductor
 
 FULL_CODE = 31
@@ -21,10 +21,7 @@ ARRAY_KEYS = [f"{kind}.{part}" for kind in ARRAY_CELLS for part in ("base", "ste
 
 def single_array_deck(header, netlist):
     """One instance of each array type, its bits on their own sources so that one instance gives both codes."""
-    lines = [".title array mismatch", f".include {header}", *cell_lines(netlist), *bias_lines()]
-    lines += [f"vhold_{name} ib_{name} 0 dc 0.7" for name in ("gin", "a1", "a2", "b1", "b2", "cm1", "cm2", "cm3",
-                                                              "cm4")]
-    lines += ["vc0 c0 0 dc 0", "vc1 c1 0 dc 0", "vc2 c2 0 dc 0", "xcomp vdd 0 ib_comp c0 c1 c2 vp sapt_comp_bias"]
+    lines = compensation_lines("array mismatch", header, netlist)
     for kind, cell in ARRAY_CELLS.items():
         bits = " ".join(f"b_{kind}{bit}" for bit in range(5))
         lines += [f"v{kind} top_{kind} 0 dc 0.9 ac 1", f"x{kind} top_{kind} 0 vp {bits} {cell}"]

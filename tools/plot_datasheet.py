@@ -3,7 +3,6 @@
 import argparse
 import csv
 import multiprocessing
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+from checkout import checkout  # noqa: E402
 from corners import CORNERS, header  # noqa: E402
 from trim.measure import integrated_noise  # noqa: E402
 from trim.search import CUTOFF_HZ, Search  # noqa: E402
@@ -46,12 +46,10 @@ def say(text):
 
 def commit():
     """Short hash of HEAD, marked when the netlist or the trim differs from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
+    head, changed = checkout(NETLIST_PATHS)
+    if head is None:
         raise PlotError("the project is not a git checkout, so the plots cannot name their commit")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *NETLIST_PATHS], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes to the netlist" if changed else "")
+    return head + (" with uncommitted changes to the netlist" if changed else "")
 
 
 def simulate(corner, noise, run):

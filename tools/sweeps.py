@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+from checkout import checkout  # noqa: E402
 from corners import header  # noqa: E402
 from model.filter import Filter, Parameters  # noqa: E402
 from model.large_signal import STEPS_PER_PERIOD, ConvergenceError, LargeSignal, Transfers  # noqa: E402
@@ -67,11 +68,10 @@ def say(text):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
+    head, changed = checkout()
+    if head is None:
         raise SweepError("the project is not a git checkout, so the summary cannot name its commit")
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
-    return head.stdout.strip() + (" with uncommitted changes in the working tree" if changed.strip() else "")
+    return head + (" with uncommitted changes in the working tree" if changed else "")
 
 
 def limits(row, path=LIMITS):
