@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim model-parameters test layout crossings trim-mismatch signoff signoff-extracted datasheet mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim model-parameters test layout crossings trim-mismatch signoff datasheet mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -26,8 +26,9 @@ endif
 model-parameters: setup
 	for corner in $(BLOCK_CORNERS); do $(PYTHON) -m model fit --corner $$corner || exit 1; done
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tools/layout_tables.py --check
 
 # drawn cells, one Magic script a family
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -37,6 +38,8 @@ CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/sapt_biquad_a.gds
+	signoff extract signoff/saptrimlowpass_core.toml
+	$(PYTHON) tools/extracted_netlist.py $(LAYOUT_CELLS)
 
 $(ARRAY_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cap_array.tcl
 	mkdir -p build/layout
@@ -56,15 +59,11 @@ build/layout/sapt_biquad_a.gds: layout/biquad_a.tcl $(LAYOUT_CELLS:%=build/layou
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done
 
-# every row of the models configuration on the extracted cells, outside CI
-signoff-extracted: layout
-	$(PYTHON) tools/extracted_run.py
-	cd build/extracted_run && signoff run signoff/saptrimlowpass.toml
-
-# datasheet and the README's results from a named sign-off run, with an optional make trim log
+# datasheet and the README's results from a named sign-off run, with an optional make trim log and offset sweep
 datasheet: setup
 	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "make datasheet needs RUN=FOLDER NAME=\"run name\""; exit 1; }
-	$(PYTHON) tools/datasheet.py --run "$(RUN)" --name "$(NAME)" $(if $(TRIM_LOG),--trim-log "$(TRIM_LOG)" --trim-name "$(TRIM_NAME)")
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --name "$(NAME)" $(if $(TRIM_LOG),--trim-log "$(TRIM_LOG)" --trim-name "$(TRIM_NAME)") \
+	  $(if $(OFFSET_SWEEP),--offset-sweep "$(OFFSET_SWEEP)" --offset-name "$(OFFSET_NAME)")
 
 # the macro in ngspice's default and HSPICE modes, compared at one corner
 mode-check:
@@ -108,18 +107,23 @@ trim-mismatch:
 	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at vdd=1.62,1.98 --out build/trim_mismatch/vdd
 	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at temp=-40,85 --out build/trim_mismatch/temp
 
-# shortest bench of every block at each crossing, outside CI
+# shortest bench of every block at each crossing, drawn cells extracted, outside CI
+# A bench that fails is listed in build/crossings/misses.txt and the others still run.
 CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES = bias_dc vcm_ref_startup ota_g cmfb_loop cap_array_ac comp_bias_loop switch_settle
 
-crossings:
-	mkdir -p build/crossings
+crossings: layout
+	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner | tee -a build/crossings/$$corner.txt || exit 1; \
+	    $(PYTHON) tools/run_block.py benches/blocks/$$bench.sp --corner $$corner --extracted >> build/crossings/$$corner.txt 2>&1 \
+	      || echo "$$corner $$bench" >> build/crossings/misses.txt; \
 	  done; \
-	  $(PYTHON) benches/filter_bench.py trim --corner $$corner | tee -a build/crossings/$$corner.txt || exit 1; \
+	  $(PYTHON) benches/filter_bench.py trim --corner $$corner --extracted >> build/crossings/$$corner.txt 2>&1 \
+	    || echo "$$corner trim" >> build/crossings/misses.txt; \
 	done
+	@echo "misses:"; cat build/crossings/misses.txt 2>/dev/null || echo "none"
+	@test ! -s build/crossings/misses.txt
 
 # long sweeps of the model and the schematic, outside CI, into build/sweeps/
 DC_SAMPLES ?= 200

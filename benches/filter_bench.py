@@ -25,7 +25,7 @@ BLOCKS = [("xa.xgin", "gin"), ("xa.xa1", "a1"), ("xa.xa2", "a2"), ("xb.xb1", "b1
 class Point:
     """Where the bench runs: signoff's environment, or a corner named on the command line."""
 
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, extracted=False):
         if "SIGNOFF_DIR" in os.environ:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = os.environ["SIGNOFF_HEADER"]
@@ -43,6 +43,10 @@ class Point:
             self.header = str(self.folder / "header.spice")
             Path(self.header).write_text(header(corner))
             self.netlist = None
+            if extracted:
+                from drawn import library
+                from trim.transistor import leaf_files
+                self.netlist = str(library(leaf_files(), self.folder / "cells_drawn.spice"))
             self.vdd, self.temp, self.vicm, self.name = spec["vdd"], spec["temp"], 0.9, corner
             self.mismatch = False
 
@@ -51,53 +55,73 @@ def say(text):
     print(text, flush=True)
 
 
-def trimmed_part(point, tag, klu=True):
-    """Load the macro, trim it at 1.80 V and 27 C, and leave it at the point's own conditions."""
+def trimmed_part(point, tag, conditions=True):
+    """Load the macro, trim it at 1.80 V and 27 C, and leave it at its codes and, by default, the point's own
+    conditions."""
     say(f"{tag}: {point.name}, point {point.vdd} V {point.temp} C vicm {point.vicm} V")
-    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", klu=klu)
+    part = TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log")
     result = Search(part, report=say).run()
     part.set_codes(result.code_cutoff, result.code_comp)
-    part.set_conditions(point.vdd, point.temp, point.vicm)
+    if conditions:
+        part.set_conditions(point.vdd, point.temp, point.vicm)
     return part, result
 
 
+# Points that the trim bench reads after the trim: supplies at 27 C, temperatures at the corner's supply
+TRIM_SUPPLIES = (1.62, 1.8, 1.98)
+TRIM_TEMPERATURES = (-40.0, 27.0, 85.0)
+
+
+def read_response(part, vdd, temp, vicm, points=80):
+    """AC response of the trimmed part at one supply and temperature, with its -3 dB frequency."""
+    part.set_conditions(vdd, temp, vicm)
+    response = part.ac(1e4, 3e7, points)
+    return response, cutoff_hz(response.frequency, response.gain, 1e4)
+
+
 def bench_trim(point):
-    part, result = trimmed_part(point, "trim")
-    response = part.ac(1e4, 3e7, 80)
-    reference = response.gain_db(1e4)
-    cutoff = cutoff_hz(response.frequency, response.gain, 1e4)
-    cutoff_27 = cutoff
-    if abs(point.temp - TRIM_TEMP) > 0.01:
-        part.set_conditions(point.vdd, TRIM_TEMP, point.vicm)
-        at_trim_temp = part.ac(1e4, 3e7, 80)
-        cutoff_27 = cutoff_hz(at_trim_temp.frequency, at_trim_temp.gain, 1e4)
-    say(f"cutoff {cutoff / 1e6:.4f} MHz at the point, {cutoff_27 / 1e6:.4f} MHz at 27 C")
-    say(f"cutoff_error_pct = {100 * (cutoff / CUTOFF_HZ - 1):.3f}")
-    say(f"drift_pct = {100 * (cutoff / cutoff_27 - 1):.3f}")
-    say(f"dc_gain_db = {reference:.4f}")
-    say(f"peaking_db = {response.peaking_db(1e4, cutoff):.4f}")
-    say(f"atten_20mhz_db = {reference - response.gain_db(2e7):.3f}")
+    part, result = trimmed_part(point, "trim", conditions=False)
     say(f"code_cutoff = {result.code_cutoff}")
     say(f"code_comp = {result.code_comp}")
     say(f"out_of_range = {int(result.out_of_range)}")
 
-    # The step is taken at the trim conditions, so every point of a corner would print the same figure, and a
-    # mismatch sample is not the corner's own part; only the nominal run at the trim point prints it.
-    at_trim_point = abs(point.vdd - TRIM_VDD) < 1e-6 and abs(point.temp - TRIM_TEMP) < 0.01
-    if point.mismatch or not at_trim_point:
-        say("step_pct is printed by the nominal run at 1.80 V and 27 C")
+    # a mismatch sample is read at the trim point alone
+    if point.mismatch:
+        response, cutoff = read_response(part, TRIM_VDD, TRIM_TEMP, TRIM_VICM)
+        reference = response.gain_db(1e4)
+        say(f"cutoff {cutoff / 1e6:.4f} MHz at the trim point")
+        say(f"cutoff_error_pct = {100 * (cutoff / CUTOFF_HZ - 1):.3f}")
+        say(f"dc_gain_db = {reference:.4f}")
+        say(f"peaking_db = {response.peaking_db(1e4, cutoff):.4f}")
+        say(f"atten_20mhz_db = {reference - response.gain_db(2e7):.3f}")
         return
 
-    # relative cutoff step to the next code up (down at the top code), at the trim conditions
+    # cutoff at each supply, 27 C
+    cutoffs = {}
+    for vdd in TRIM_SUPPLIES:
+        _, cutoffs[vdd] = read_response(part, vdd, TRIM_TEMP, point.vicm)
+        say(f"{vdd:.2f} V, 27 C: cutoff {cutoffs[vdd] / 1e6:.4f} MHz")
+        say(f"cutoff_error_pct = {100 * (cutoffs[vdd] / CUTOFF_HZ - 1):.3f}")
+
+    # drift and response at each temperature, the corner's supply
+    cutoff_27 = next((cutoff for vdd, cutoff in cutoffs.items() if abs(vdd - point.vdd) < 1e-6), None)
+    if cutoff_27 is None:
+        cutoff_27 = read_response(part, point.vdd, TRIM_TEMP, point.vicm)[1]
+    for temp in TRIM_TEMPERATURES:
+        response, cutoff = read_response(part, point.vdd, temp, point.vicm)
+        reference = response.gain_db(1e4)
+        say(f"{point.vdd:.2f} V, {temp:g} C: cutoff {cutoff / 1e6:.4f} MHz")
+        say(f"drift_pct = {100 * (cutoff / cutoff_27 - 1):.3f}")
+        say(f"dc_gain_db = {reference:.4f}")
+        say(f"peaking_db = {response.peaking_db(1e4, cutoff):.4f}")
+        say(f"atten_20mhz_db = {reference - response.gain_db(2e7):.3f}")
+
+    # relative cutoff step to the next code up (down at the top code), at the trim point
     neighbour = result.code_cutoff + 1 if result.code_cutoff < CUT_MAX else result.code_cutoff - 1
-    part.set_conditions(TRIM_VDD, TRIM_TEMP, TRIM_VICM)
-    steps = {}
-    for code in (result.code_cutoff, neighbour):
-        part.set_codes(code, result.code_comp)
-        response = part.ac(1e4, 3e7, 40)
-        steps[code] = cutoff_hz(response.frequency, response.gain, 1e4)
-    say(f"cutoff at code {neighbour}: {steps[neighbour] / 1e6:.4f} MHz at the trim point")
-    say(f"step_pct = {100 * abs(steps[result.code_cutoff] / steps[neighbour] - 1):.3f}")
+    part.set_codes(neighbour, result.code_comp)
+    _, step_cutoff = read_response(part, TRIM_VDD, TRIM_TEMP, TRIM_VICM, 40)
+    say(f"cutoff at code {neighbour}: {step_cutoff / 1e6:.4f} MHz at the trim point")
+    say(f"step_pct = {100 * abs(cutoffs[TRIM_VDD] / step_cutoff - 1):.3f}")
 
 
 def tone_transient(part, point, tones, analysis):
@@ -116,7 +140,7 @@ def tone_transient(part, point, tones, analysis):
 def bench_function(point):
     part, _ = trimmed_part(point, "function")
     # set 200 mVpp differential for each tone
-    time, output = tone_transient(part, point, {1: (0.1, 1e6), 2: (0.1, 2e7)}, "tran 1n 3.5u 0 1n")
+    time, output = tone_transient(part, point, {1: (0.1, 1e6), 2: (0.1, 2e7)}, "tran 1n 2.5u 0 1n")
     source = (part.session.vector("srcp2") - part.session.vector("srcn2")).real
     gains = {}
     for frequency in (1e6, 2e7):
@@ -142,7 +166,7 @@ def bench_thd(point):
     part, _ = trimmed_part(point, "thd")
     frequency = 5e5
     # set 400 mVpp differential at the output
-    time, output = tone_transient(part, point, {1: (0.2, frequency)}, "tran 2n 10u 0 2n")
+    time, output = tone_transient(part, point, {1: (0.2, frequency)}, "tran 5n 10u 0 5n")
     amplitude, _ = tone(time, output, frequency, periods=4)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
     window = time >= time[-1] - 4 / frequency
@@ -158,20 +182,45 @@ def block_of(name):
     return "other"
 
 
-def bench_noise(point):
-    part, _ = trimmed_part(point, "noise", klu=False)
+def noise_session(part, point, temp):
+    """The trimmed part again, without KLU, whose .noise is wrong, started from the KLU session's solution."""
+    codes = part.codes
+    part.set_conditions(point.vdd, temp, point.vicm)
+    starts = part.operating_point()
+    part.command("remcirc")
+    return TransistorPart(point.header, point.netlist, session=part.session, klu=False,
+                          conditions=(point.vdd, temp, point.vicm), codes=codes, starts=starts)
+
+
+def output_noise(part, points_per_decade=40):
     part.command("destroy all")
-    part.command("noise v(outp,outn) vinp dec 40 1e3 2e7")
+    part.command(f"noise v(outp,outn) vinp dec {points_per_decade} 1e3 2e7")
     part.command("setplot noise1")
     frequency = part.session.vector("frequency").real
-    total = integrated_noise(frequency, part.session.vector("onoise_spectrum").real, 1e4, 5e6)
-    say(f"noise_uvrms = {total * 1e6:.2f}")
+    return integrated_noise(frequency, part.session.vector("onoise_spectrum").real, 1e4, 5e6)
+
+
+def bench_noise(point):
+    part, _ = trimmed_part(point, "noise", conditions=False)
+
+    # the corner's own temperature first, then the others from its solution
+    temperatures = [point.temp] + [temp for temp in TRIM_TEMPERATURES if abs(temp - point.temp) > 0.5]
+    part = noise_session(part, point, temperatures[0])
+    for temp in temperatures:
+        part.set_conditions(point.vdd, temp, point.vicm)
+        total = output_noise(part)
+        say(f"{point.vdd:.2f} V, {temp:g} C: {total * 1e6:.2f} uVrms")
+        if temp == temperatures[0]:
+            say(f"noise_uvrms = {total * 1e6:.2f}")
+        if any(abs(temp - listed) < 0.5 for listed in TRIM_TEMPERATURES):
+            say(f"noise_temperature_uvrms = {total * 1e6:.2f}")
 
     # share of each block at the typical point only, from a coarser run that keeps every device's spectrum
-    # The per-device run takes longer than the trim, so the other corners and temperatures skip it.
+    # The per-device run takes longer than the trim, so the other corners skip it.
     if point.name != "tt" or abs(point.temp - TRIM_TEMP) > 0.5:
         say("block shares are printed at tt and 27 C only")
         return
+    part.set_conditions(point.vdd, point.temp, point.vicm)
     part.command("option noisy=1")
     part.command("destroy all")
     part.command("noise v(outp,outn) vinp dec 10 1e3 2e7 1", quiet=True)
@@ -196,8 +245,9 @@ def main(benches=BENCHES, description="Trimmed-filter benches"):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--extracted", action="store_true", help="drawn cells from their extracted netlists")
     args = parser.parse_args()
-    point = Point(args.corner)
+    point = Point(args.corner, args.extracted)
     try:
         benches[args.bench](point)
     except (SimulationError, ValueError) as failure:

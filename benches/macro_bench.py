@@ -1,6 +1,5 @@
 """Macro benches with loop probes and transients: cmfb, bias, startup, power and dc."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from benches.netlist_text import open_gates, read_subcircuits  # noqa: E402
 from filter_bench import main as run_benches, say  # noqa: E402
 from trim.measure import settle_time, tian_loop_gain, phase_margin  # noqa: E402
 from trim.ngspice_shared import SimulationError  # noqa: E402
-from trim.transistor import LEVELS, TransistorPart  # noqa: E402
-from trim.wire_loads import OUTPUT as WIRE_LOADS  # noqa: E402
+from trim.transistor import LEVELS, TransistorPart, leaf_files  # noqa: E402
 
 # CMFB instances that the probes open
 CMFB_LOOPS = {
@@ -23,22 +22,18 @@ CMFB_LOOPS = {
     "n3": ("sapt_biquad_b", "xcm3 vdd vss n3p n3n vref ib_cm3 sapt_cmfb_36"),
     "n4": ("sapt_biquad_b", "xcm4 vdd vss n4p n4n vref ib_cm4 sapt_cmfb_13"),
 }
+LEVEL_PATHS = {"sapt_biquad_a": "xa", "sapt_biquad_b": "xb"}
 
 
-def cmfb_sizes(variant):
-    """Degeneration of the sense part and the sink subcircuit, as the variant's cell sets them."""
-    text = (ROOT / "spice" / "sapt_cmfb.spice").read_text()
-    body = re.search(rf"^\.subckt {variant} .*?^\.ends", text, re.M | re.S)
-    degeneration = body and re.search(r"sapt_cmfb_sense\s+rdeg=(\S+)", body[0])
-    sink = body and re.search(r"\s(sapt_cmfb_sink_\d+)\b", body[0])
-    if not (degeneration and sink):
-        raise SimulationError(f"cannot read the sense and sink parts of {variant}")
-    return degeneration[1], sink[1]
+def cell_text(point):
+    """Text of the cells that the point simulates: signoff's netlist, or every schematic."""
+    paths = [point.netlist] if point.netlist else leaf_files()
+    return "\n".join(Path(path).read_text() for path in paths)
 
 
-def opened_levels(replacements):
-    """Level netlists with some instance lines replaced."""
-    text = []
+def opened_levels(replacements, cells=""):
+    """Level netlists with some instance lines replaced, after the text of any opened cells."""
+    text = [cells] if cells else []
     for file_name in LEVELS:
         name = file_name.removesuffix(".spice")
         level = (ROOT / "spice" / file_name).read_text()
@@ -51,22 +46,19 @@ def opened_levels(replacements):
 
 
 def probe_lines(tag, driver=None):
-    """Tian probe inside a level: a zero-volt source from the driving side into the receiving side lx."""
+    """Tian probe: a zero-volt source from the driving side into the receiving side lx."""
     return (f"vprobe_{tag} lx_{tag} {driver or f'ly_{tag}'} dc 0 ac 0\n"
             f"iprobe_{tag} vss lx_{tag} dc 0 ac 0")
 
 
-def loop_part(point, tag, replacements, renamed_nets=(), codes=None):
-    """Load the macro with opened levels; wire loads on nets that the opening renames follow them.
+def loop_part(point, tag, replacements, cells="", codes=None):
+    """Load the macro with opened levels and cells.
 
     The part starts at the point's conditions and the first codes that the bench reads, so that the nodesets of its
     operating point hold for the analyses that follow."""
-    levels = opened_levels(replacements)
-    wire_loads = WIRE_LOADS.read_text()
-    for old, new in renamed_nets:
-        wire_loads = re.sub(rf" {re.escape(old)} ", f" {new} ", wire_loads)
-    return TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log", levels=levels,
-                          wire_loads=wire_loads, conditions=(point.vdd, point.temp, point.vicm), codes=codes)
+    return TransistorPart(point.header, point.netlist, point.folder / f"{tag}_ngspice.log",
+                          levels=opened_levels(replacements, cells), conditions=(point.vdd, point.temp, point.vicm),
+                          codes=codes)
 
 
 def measure_loop(part, tag, path):
@@ -87,28 +79,25 @@ def measure_loop(part, tag, path):
 
 
 def bench_cmfb(point):
-    replacements, renamed = {}, []
+    # open every loop inside a copy of its CMFB cell, so that schematic and extracted cells open alike
+    cells = read_subcircuits(cell_text(point))
+    replacements, copies = {}, []
     for node, (level, line) in CMFB_LOOPS.items():
-        instance, _, _, positive, negative, reference, bias, variant = line.split()
-        path = f"xdut.{'xa' if level == 'sapt_biquad_a' else 'xb'}"
-        renamed += [(f"{path}.{instance}.vg", f"{path}.ly_{node}"), (f"{path}.{instance}.vc", f"{path}.{instance}_vc")]
-        degeneration, sink = cmfb_sizes(variant)
-        new = "\n".join([
-            f"{instance}s vdd vss {positive} {negative} {reference} {bias} ly_{node} {instance}_vc "
-            f"sapt_cmfb_sense rdeg={degeneration}",
-            f"{instance}k vss {positive} {negative} lx_{node} {instance}_vc {sink}",
-            probe_lines(node)])
-        replacements.setdefault(level, []).append((line, new))
+        instance, *pins, variant = line.split()
+        opened = f"{variant}_open_{node}"
+        copies.append(open_gates(cells, variant, "vg", opened, f"lx_{node}", probe_lines(node, "vg").splitlines()))
+        replacements.setdefault(level, []).append((line, " ".join([instance, *pins, opened])))
     say(f"cmfb: {point.name}, {point.vdd} V {point.temp} C, four CMFB loops opened at the sink gates")
-    part = loop_part(point, "cmfb", replacements, renamed, codes=(0, 4))
+    part = loop_part(point, "cmfb", replacements, "\n".join(copies), codes=(0, 4))
+
     for code in (0, 31):
         part.set_codes(code, 4)
         part.command("op")
         outp, outn = part.session.vector("outp")[0].real, part.session.vector("outn")[0].real
         say(f"cutoff code {code}: output common mode {(outp + outn) / 2:.4f} V")
         say(f"output_cm_error_mv = {((outp + outn) / 2 - 0.9) * 1e3:.2f}")
-        for node, (level, _) in CMFB_LOOPS.items():
-            margin, crossover = measure_loop(part, node, "xa" if level == "sapt_biquad_a" else "xb")
+        for node, (level, line) in CMFB_LOOPS.items():
+            margin, crossover = measure_loop(part, node, f"{LEVEL_PATHS[level]}.{line.split()[0]}")
             say(f"loop {node} at cutoff code {code}: crossover {crossover / 1e6:.2f} MHz")
             say(f"phase_margin_deg = {margin:.2f}")
 

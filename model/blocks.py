@@ -1,7 +1,11 @@
 """Block and level runs that the model takes its parameters from."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
+from benches.netlist_text import flatten, reach, read_subcircuits
 from model.filter import ADC_CAPACITANCE, ADC_RESISTANCE, ARRAY_OF_NODE, COMP_CODES, COPIES, NODES, Array, Copy, \
     Filter, Node, Parameters, Transconductor
 from trim.ngspice_shared import GENERATOR, SimulationError
@@ -14,8 +18,6 @@ VARIANTS = {"gin": ("sapt_ota_13", ["o1"]), "a1": ("sapt_ota_13_24", ["o1", "o2"
             "b2": ("sapt_ota_13", ["o1"])}
 ARRAY_CELLS = {"plain": "sapt_cap_array", "damped": "sapt_cap_array_damped", "n4": "sapt_cap_array_n4"}
 CMFB_OF_NODE = {"n1": "sapt_cmfb_50", "n2": "sapt_cmfb_13", "n3": "sapt_cmfb_36", "n4": "sapt_cmfb_13"}
-# Legs of each output copy, by instance name inside a transconductor variant
-LEGS = {"o1": (".xap", ".xan"), "o2": (".xbp", ".xbn")}
 NOISE_SWEEP = "dec 5 1e3 2e7"
 
 # Node pairs of the macro, as the bench ports flatten them
@@ -30,6 +32,46 @@ LEVEL_HZ = (1e4, 5e6)
 
 def cell_lines(netlist):
     return [f".include {netlist}"] if netlist else [f".include {path}" for path in leaf_files()]
+
+
+def device_groups(netlist):
+    """Transconductor and part (a copy's output, or core) of every device under the deck's transconductors.
+
+    Each copy is the set of legs that its output pair reaches through drains, sources and resistor ends, so the
+    groups follow the wiring and hold for the schematic's legs and for an extraction's renumbered devices alike."""
+    paths = [netlist] if netlist else leaf_files()
+    cells = read_subcircuits("\n".join(Path(path).read_text() for path in paths))
+    groups = {}
+    for name, (variant, outputs) in VARIANTS.items():
+        elements = flatten(cells, variant)
+        parts = {element.path: "core" for element in elements}
+        for out in outputs:
+            sides = [reach(elements, {f"{out}{side}"}, cells[variant].ports) for side in "pn"]
+            if not sides[0] or len(sides[0]) != len(sides[1]):
+                raise SimulationError(f"the legs of {variant} {out} are {len(sides[0])} and {len(sides[1])} "
+                                      f"devices a side")
+            for element in sides[0] + sides[1]:
+                parts[element.path] = out
+        groups.update({f"x{name}.{path}": (name, part) for path, part in parts.items()})
+    return groups
+
+
+def noise_path(vector):
+    """Instance path of a device noise vector: onoise.m.xgin.x0.msky130_fd_pr__pfet_01v8_lvt gives xgin.x0.msky..."""
+    found = re.fullmatch(r"onoise[._](?:[a-z]\.)?(.+)", vector)
+    if not found:
+        raise SimulationError(f"{vector} is not a device noise vector")
+    return found[1]
+
+
+def group_of(path, groups):
+    """Transconductor and part of the device at a path, or None for a device outside the transconductors."""
+    words = path.split(".")
+    for count in range(1, len(words) + 1):
+        found = groups.get(".".join(words[:count]))
+        if found:
+            return found
+    return None
 
 
 def with_wire_loads(lines):
@@ -235,24 +277,29 @@ class BlockRuns:
         The core (pair, tails, degeneration, diode legs and its bias) reaches every copy together, so it is referred
         to the input; each copy's legs are independent current sources at its output."""
         self.report("block run: transconductor noise")
+        devices_of = device_groups(self.netlist)
         self.session.command("option noisy=1")
         input_noise = None
         for name, (_, outputs) in VARIANTS.items():
             for out in outputs:
                 source = "vinp" if name == "gin" else "vloopp"
                 frequency, total, devices = self.noise_run(f"sd_{name}_{out}", source)
-                groups = {"core": 0, "copy": 0, "input": 0, "other": 0}
+                groups = {group: np.zeros_like(total) for group in ("core", "copy", "input", "other")}
                 for device, density in devices.items():
-                    path = device[len("onoise."):].lower()
-                    if f"x{name}.xc." in path or "xbias." in path:
+                    path = noise_path(device.lower())
+                    owner = group_of(path, devices_of)
+                    if owner == (name, "core") or path.startswith("xbias."):
                         group = "core"
-                    elif any(f"x{name}{leg}" in path for leg in LEGS[out]):
+                    elif owner == (name, out):
                         group = "copy"
-                    elif "xin." in path or "rsrc" in path:
+                    elif path.startswith(("xin.", "rsrc")):
                         group = "input"
                     else:
                         group = "other"
                     groups[group] = groups[group] + density ** 2
+                for group in ("core", "copy"):
+                    if not np.any(groups[group] > 0):
+                        raise SimulationError(f"the noise run of {name} {out} holds no noise of its {group}")
                 summed = sum(groups.values())
                 if not np.allclose(summed, total ** 2, rtol=0.02, atol=0):
                     raise SimulationError(f"the device noise of {name} {out} does not add up to its total")

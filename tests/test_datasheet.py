@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet import (MODEL_SOURCE, DatasheetError, load_config, parse_table, readme_table,  # noqa: E402
+from datasheet import (MODEL_SOURCE, DatasheetError, load_config, offset_text, parse_table, readme_table,  # noqa: E402
                        replace_results, results)
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -79,3 +79,29 @@ def test_readme_table_goes_between_the_markers(config):
     assert "| power | Supply power, idle | at most 4 | 2.8327 | mW | tt |" in updated
     with pytest.raises(DatasheetError, match="marker"):
         replace_results("# Part\n", "table")
+
+
+OFFSET_ROW = {"name": "offset_sigma", "Worst": "9.0", "Where": "tt, sigma of 20 samples"}
+
+
+def test_offset_sigma_comes_with_its_interval(tmp_path):
+    text = " ".join(offset_text([OFFSET_ROW]))
+    assert "9.00 mV over the 20 mismatch samples" in text
+    assert "0.76 to 1.46 times" in text and "6.84 to 13.15 mV" in text
+    sweep = tmp_path / "dc_mismatch.csv"
+    # offsets of 0, 2, 4 and 6 mV: sample sigma 2.582 mV, one sample unsettled
+    sweep.write_text("sample,gain_db,output_cm_error_mv,offset_mv,source\n"
+                     + "".join(f"{index},0,0,{value},extracted\n" for index, value in enumerate([0, 2, 4, 6, "nan"])))
+    text = " ".join(offset_text([OFFSET_ROW], sweep, "a test sweep"))
+    assert text.startswith("The offset sigma is 2.58 mV over the 4 settled samples of a test sweep")
+
+
+def test_offset_without_its_row_or_count_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        offset_text([])
+    with pytest.raises(DatasheetError):
+        offset_text([{**OFFSET_ROW, "Where": "tt"}])
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("sample,gain_db\n1,0\n")
+    with pytest.raises(DatasheetError):
+        offset_text([OFFSET_ROW], garbled, "garbled")

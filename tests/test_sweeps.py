@@ -14,7 +14,7 @@ from model.filter import COPIES, Filter, Parameters  # noqa: E402
 from model.large_signal import LargeSignal, Transfers  # noqa: E402
 from model.mismatch import (ARRAY_KEYS, COPY_KEYS, PartFilter, draw_parts, read_seed, relative_deviations,  # noqa: E402
                             sigmas)
-from sweeps import (SweepError, bench_figure, check_values, code_ranges, limits, margins, passing,  # noqa: E402
+from sweeps import (SweepError, bench_figure, sigma_interval, check_values, code_ranges, limits, margins, passing,  # noqa: E402
                     read_dc_samples, worst)
 
 CASES = ROOT / "tests" / "cases" / "sweeps"
@@ -239,3 +239,10 @@ def test_a_bench_figure_must_be_printed_exactly_once():
         bench_figure(["thd_db = -55", "thd_db = -54"], r"^thd_db = (\S+)$", "thd_db")
     with pytest.raises(SweepError):
         bench_figure(["thd_db = nan-ish"], r"^thd_db = (\S+)$", "thd_db")
+
+
+def test_sigma_interval_of_twenty_and_two_hundred_samples():
+    assert sigma_interval(20) == pytest.approx((0.7605, 1.4606), abs=1e-4)
+    assert sigma_interval(200) == pytest.approx((0.9107, 1.1089), abs=1e-4)
+    with pytest.raises(SweepError):
+        sigma_interval(1)

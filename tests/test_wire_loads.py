@@ -2,7 +2,8 @@
 
 import pytest
 
-from trim.wire_loads import OUTPUT, bench_file, parse_subcircuits, wire_load_lines
+from trim.wire_loads import (OUTPUT, ExtractionError, bench_file, interconnect_loads, level_loads,
+                             parse_subcircuits, wire_load_lines)
 
 SCHEMATIC = """
 .subckt sapt_cap_unit top g vss side=8.885
@@ -54,3 +55,54 @@ def test_committed_wire_loads_are_current():
 def test_a_missing_top_cell_fails():
     with pytest.raises(KeyError):
         wire_load_lines(parse_subcircuits(SCHEMATIC), top="nokit_top")
+
+
+LEVEL = """
+.subckt leaf a b vss
+XM a b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends
+.subckt level n1 n2 vss
+x1 n1 mid vss leaf
+x2 mid n2 vss leaf
+.ends
+"""
+
+LEAF_EXTRACTED = """.subckt leaf a b vss
+X0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+C0 a vss 2f
+C1 b vss 3f
+C2 a b 0.5f
+.ends
+"""
+
+LEVEL_EXTRACTED = """.subckt level n1 n2 vss
+X0 n1 mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 mid n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+C0 n1 vss 2f
+C1 mid vss 16.5f
+C2 n1 mid 0.5f
+C3 mid n2 0.5f
+C4 n2 vss 3f
+.ends
+"""
+
+
+def test_level_wiring_is_its_extraction_less_its_cells_own():
+    loads = interconnect_loads(parse_subcircuits(LEVEL), "level", LEVEL_EXTRACTED, {"leaf": LEAF_EXTRACTED})
+    # only the net between the two cells carries wiring: 17.5 fF on mid, less 3.5 and 2.5 fF of the cells
+    assert set(loads) == {"mid"}
+    assert loads["mid"] == pytest.approx(11.5e-15)
+
+
+def test_a_garbled_extraction_fails():
+    with pytest.raises(ExtractionError):
+        interconnect_loads(parse_subcircuits(LEVEL), "level", LEVEL_EXTRACTED.replace("16.5f", "sixteen"),
+                           {"leaf": LEAF_EXTRACTED})
+    with pytest.raises(ExtractionError):
+        interconnect_loads(parse_subcircuits(LEVEL), "level", LEVEL_EXTRACTED.replace("mid", "other"),
+                           {"leaf": LEAF_EXTRACTED})
+
+
+def test_a_missing_extraction_fails(tmp_path):
+    with pytest.raises(ExtractionError):
+        level_loads(parse_subcircuits(SCHEMATIC.replace("level", "sapt_biquad_a")), folder=tmp_path)

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import chi2
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -654,12 +655,22 @@ def check_values(spec, samples):
             raise SweepError(f"values.csv gives {row['row']} {value} at sample {number}, the log {figure}")
 
 
+def sigma_interval(count, confidence=0.95):
+    """Factors on a sample sigma that bound the true sigma of normal values with the given confidence."""
+    if count < 2:
+        raise SweepError("a sigma needs at least two samples")
+    tail = (1 - confidence) / 2
+    return (float(np.sqrt((count - 1) / chi2.ppf(1 - tail, count - 1))),
+            float(np.sqrt((count - 1) / chi2.ppf(tail, count - 1))))
+
+
 def dc_mismatch(args):
     args.run = args.run.resolve()
     signoff_command = (f"signoff sim signoff/saptrimlowpass.toml dc --corner tt --samples {args.samples} "
                        f"--out {args.run.relative_to(ROOT) if args.run.is_relative_to(ROOT) else args.run}")
     record = Record("dc_mismatch", "DC rows over mismatch samples",
-                    f"the schematic, simulated by '{signoff_command}' (make sweep-dc_mismatch); this command "
+                    f"the drawn cells from their reduced extracted netlists and the other blocks from their "
+                    f"schematics, simulated by '{signoff_command}' (make sweep-dc_mismatch); this command "
                     f"collects its per-sample logs")
     try:
         status = OUT / "dc_mismatch.status"
@@ -676,7 +687,7 @@ def dc_mismatch(args):
         samples = read_dc_samples(spec, args.samples)
         check_values(spec, samples)
         write_csv(OUT / "dc_mismatch.csv", ["sample", "gain_db", "output_cm_error_mv", "offset_mv", "source"],
-                  [[number, *[f"{item[name]:.6g}" for name in DC_ROWS.values()], "schematic"]
+                  [[number, *[f"{item[name]:.6g}" for name in DC_ROWS.values()], "extracted"]
                    for number, item in enumerate(samples, start=1)])
 
         values = {name: np.array([item[name] for item in samples]) for name in DC_ROWS.values()}
@@ -705,6 +716,13 @@ def dc_mismatch(args):
         record.add("The sigma is the sample standard deviation. offset_sigma is a stretch row, judged on its "
                    "sigma, so its yield column gives the verdict on that sigma and its worst is the largest "
                    "offset of any sample.")
+        count = int(settled.sum())
+        low_factor, high_factor = sigma_interval(count)
+        sigma = float(np.std(values["offset_mv"][settled], ddof=1))
+        record.add("", f"The 95 % interval of the offset sigma over {count} samples is {low_factor:.2f} to "
+                   f"{high_factor:.2f} times the sample sigma, {sigma * low_factor:.2f} to {sigma * high_factor:.2f} mV "
+                   f"(chi-square, normal offsets). Over 20 samples it is {sigma_interval(20)[0]:.2f} to "
+                   f"{sigma_interval(20)[1]:.2f} times.")
         if args.samples < 200:
             record.add(f"Not run: the full record of 200 samples. This run holds {args.samples}.")
         if unsettled:

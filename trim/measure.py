@@ -65,7 +65,8 @@ def integrated_noise(frequency, density, low_hz, high_hz):
     if low_hz < frequency[0] * (1 - 1e-9) or high_hz > frequency[-1] * (1 + 1e-9) or low_hz >= high_hz:
         raise ValueError("the band lies outside the noise sweep")
     grid = np.logspace(np.log10(low_hz), np.log10(high_hz), 2000)
-    power = 10 ** np.interp(np.log10(grid), np.log10(frequency), np.log10(np.maximum(density, 1e-300) ** 2))
+    # a silent device's density underflows when squared, so take the logarithm first
+    power = 10 ** np.interp(np.log10(grid), np.log10(frequency), 2 * np.log10(np.maximum(density, 1e-150)))
     return float(np.sqrt(np.trapezoid(power, grid)))
 
 

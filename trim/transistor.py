@@ -37,20 +37,23 @@ class TransistorPart:
     """Sets pins, supply, temperature and input common mode, and returns AC responses."""
 
     def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True, session=None,
-                 extra="", conditions=None, codes=None):
+                 extra="", conditions=None, codes=None, starts=None):
         self.session = session or Session(log_path)
         # ngspice's HSPICE mode expands the kit's binned devices about five times faster than its default mode.
         # The two modes bin a device with nf > 1 differently, so every schematic device is one finger (nf = 1,
         # copies by m), and both modes then give the same operating point and response (design notes, Bench speed).
         self.session.command("set ngbehavior=hs")
         self.netlist = filter_netlist(header, netlist, levels, wire_loads, klu) + ("\n" + extra if extra else "")
-        self.session.load(self.netlist)
         self.conditions = conditions or (TRIM_VDD, TRIM_TEMP, TRIM_VICM)
-        self.vdd = None
         self.codes = codes or (16, START_COMP)
-        self.set_conditions(*self.conditions)
         self.requests = Counter()
-        self.reload_from_operating_point()
+        if starts:
+            self.load(starts)
+        else:
+            self.session.load(self.netlist)
+            self.vdd = None
+            self.set_conditions(*self.conditions)
+            self.reload_from_operating_point()
 
     def reload_from_operating_point(self):
         """Solve the operating point at the present pins and conditions, then reload with every node set to it.
@@ -61,14 +64,22 @@ class TransistorPart:
         tolerances. A start from another compensation code slows the iteration (about 20 s), and leaving the
         moved nodes without a start is slower still, so the search reloads when it stays at a new code.
         """
+        starts = self.operating_point()
+        self.command("remcirc")
+        self.load(starts)
+
+    def operating_point(self):
+        """Solve the operating point at the present pins and conditions, as nodesets on the macro's nodes."""
         self.command("destroy all")
         self.command("op")
         nodes = [name for name in self.session.names() if name.startswith("xdut.") and "#" not in name]
         if not nodes:
             raise SimulationError("the operating point holds no node of the macro")
-        starts = [f".nodeset v({name})={self.session.vector(name)[0].real:.9g}" for name in nodes]
-        self.command("remcirc")
-        self.session.load(self.netlist + "\n" + "\n".join(starts))
+        return "\n".join(f".nodeset v({name})={self.session.vector(name)[0].real:.9g}" for name in nodes)
+
+    def load(self, starts):
+        """Load the netlist with nodesets and set the pins and conditions."""
+        self.session.load(self.netlist + "\n" + starts)
         self.vdd = None
         self.set_conditions(*self.conditions)
         self.start_comp = self.codes[1]

@@ -7,6 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "wire_loads.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+# Drawn levels whose wiring between cells comes from their own extraction
+LEVELS = ("sapt_biquad_a",)
+RAILS = {"vdd", "vss"}
 
 # Estimated wire loads inside the drawn families, by subcircuit
 # A drawn cell carries no ideal element, so its estimates live here and apply only while the cell is a schematic.
@@ -19,14 +23,75 @@ WIRE_LOADS = {
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],
     "sapt_cmfb_sense": [("vg", lambda params: 90e-15), ("vc", lambda params: 30e-15)],
-    # inter-cell wiring of the drawn biquad A: net capacitance of build/extracted/sapt_biquad_a.spice less the
-    # leaf cells' own, from signoff extract of signoff/saptrimlowpass_core.toml at tt
-    "sapt_biquad_a": [(node, lambda params, value=value: value) for node, value in (
-        ("n1p", 136.7e-15), ("n1n", 134.5e-15), ("n2p", 212.2e-15), ("n2n", 210.3e-15), ("vp", 56.5e-15),
-        ("b0", 75.4e-15), ("b1", 75.7e-15), ("b2", 75.9e-15), ("b3", 76.4e-15), ("b4", 45.5e-15))],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
+CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def farads(text):
+    """A capacitance written with or without an SPI suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
+    if not match:
+        raise ExtractionError(f"unreadable capacitance {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def net_capacitance(text):
+    """Total parasitic capacitance on each net of a flat extracted netlist."""
+    totals = {}
+    lines = [line for line in text.splitlines() if CAPACITOR.match(line)]
+    if ".subckt" not in text.lower():
+        raise ExtractionError("no subcircuit in the extracted netlist")
+    for line in lines:
+        first, second, value = CAPACITOR.match(line).groups()
+        for net in (first.lower(), second.lower()):
+            totals[net] = totals.get(net, 0.0) + farads(value)
+    return totals
+
+
+def interconnect_loads(cells, level, level_text, leaf_texts):
+    """Wiring capacitance of each net between a level's cells: the level's extraction less its cells' own."""
+    totals = net_capacitance(level_text)
+    shared = {}
+    for name, nodes, subcircuit, _ in cells[level]["instances"]:
+        if subcircuit not in leaf_texts:
+            raise ExtractionError(f"{level}: no extraction of {subcircuit} ({name})")
+        own = net_capacitance(leaf_texts[subcircuit])
+        for port, net in zip(cells[subcircuit]["ports"], nodes):
+            shared.setdefault(net, []).append(own.get(port, 0.0))
+    loads = {}
+    for net, parts in shared.items():
+        if len(parts) < 2 or net in RAILS:
+            continue
+        if net not in totals:
+            raise ExtractionError(f"{level}: net {net} is missing from the extraction")
+        loads[net] = max(totals[net] - sum(parts), 0.0)
+    return loads
+
+
+def level_loads(cells, folder=EXTRACTED):
+    """Wire loads of every drawn level, read from the extractions in folder."""
+    loads = {}
+    for level in LEVELS:
+        path = folder / f"{level}.spice"
+        if not path.exists():
+            raise ExtractionError(f"{path} is missing: run make layout")
+        leaves = {cell for _, _, cell, _ in cells[level]["instances"]}
+        leaf_texts = {}
+        for leaf in leaves:
+            leaf_path = folder / f"{leaf}.spice"
+            if not leaf_path.exists():
+                raise ExtractionError(f"{leaf_path} is missing: run make layout")
+            leaf_texts[leaf] = leaf_path.read_text()
+        values = interconnect_loads(cells, level, path.read_text(), leaf_texts)
+        loads[level] = [(net, lambda params, value=value: value) for net, value in sorted(values.items())]
+    return loads
 
 
 def parse_subcircuits(text):
@@ -55,7 +120,7 @@ def parse_subcircuits(text):
     return cells
 
 
-def wire_load_lines(cells, top="saptrimlowpass", path="xdut", top_nets=None, extracted=()):
+def wire_load_lines(cells, top="saptrimlowpass", path="xdut", top_nets=None, extracted=(), levels=None):
     """Capacitors to ground for every wire load under the top instance, on hierarchical node names.
 
     Cells named in extracted run from their own extraction, so nothing is added below them."""
@@ -65,7 +130,7 @@ def wire_load_lines(cells, top="saptrimlowpass", path="xdut", top_nets=None, ext
         body = cells[cell]
         params = {name: float(value) for name, value in body["defaults"].items()}
         params.update(nets.pop("__params__", {}))
-        for node, value in WIRE_LOADS.get(cell, []):
+        for node, value in WIRE_LOADS.get(cell, []) + (levels or {}).get(cell, []):
             net = nets.get(node, f"{prefix}.{node}")
             lines.append(f"cw_{prefix.replace('.', '_')}_{node} {net} 0 {value(params):.4g}")
         for name, nodes, subcircuit, values in body["instances"]:
@@ -94,9 +159,11 @@ def bench_file():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     ports = (ROOT / "benches" / "ports.spice").read_text()
     dut = next(line.split()[1:-1] for line in ports.splitlines() if line.startswith("xdut "))
+    cells = parse_subcircuits(text)
     lines = ["* Wire loads of drawn cells that run as schematics, and the extracted wiring between biquad A's cells",
-             "* Generated by trim/wire_loads.py from spice/ and signoff/saptrimlowpass.toml; do not edit"]
-    lines += wire_load_lines(parse_subcircuits(text), top_nets=dut, extracted=extracted_cells())
+             "* Generated by trim/wire_loads.py from spice/, signoff/saptrimlowpass.toml and build/extracted/",
+             "* (make layout); do not edit"]
+    lines += wire_load_lines(cells, top_nets=dut, extracted=extracted_cells(), levels=level_loads(cells))
     return "\n".join(lines) + "\n"
 
 

@@ -11,9 +11,10 @@ sits on a triode nfet_01v8 that is both its trim switch and a series resistor, s
 copies. Cutoff and compensation are trimmed separately. A passive pole near 20 MHz ahead of the loops
 (sapt_input_rc) adds the attenuation at 20 MHz that the compensation zeros take away.
 
-Biquad A with its CMFBs, capacitor arrays and switches is drawn by script (layout/). Its cells are checked and
-extracted in a configuration of their own. The locked rows run every cell from its schematic with the extracted
-wiring between biquad A's cells, and `make signoff-extracted` runs them again on the extracted cells.
+Biquad A with its CMFBs, capacitor arrays and switches is drawn by script (layout/), and so is every variant of the
+three cell families that biquad B shares. The cells are checked and extracted in a configuration of their own. The
+locked rows run the ten drawn leaf cells from their extraction, with the wiring between biquad A's cells, and the
+bias mirror, common-mode reference, compensation bias, switch drivers and input network from their schematics.
 
 ```
                    biquad A                                  biquad B
@@ -30,8 +31,9 @@ wiring between biquad A's cells, and `make signoff-extracted` runs them again on
 
 The locked rows are judged by `signoff run signoff/saptrimlowpass.toml` at the corners tt (1.80 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with a temperature,
-supply or input common mode run at every combination of those at each corner. In CI every cell runs from its
-schematic, with the extracted wiring between biquad A's cells (the pending list says why). The table between the two
+supply or input common mode run at every combination of those at each corner. The trim rows are read in one trim a
+corner, at each supply or temperature that the row names. In CI the ten drawn leaf cells run from their extraction,
+and signoff writes "met on the schematic" because the five undrawn blocks run from theirs. The table between the two
 marker lines is generated, together with doc/datasheet.rst, by
 `make datasheet RUN=build/signoff/saptrimlowpass NAME="..."`, which copies a run's spec/table.md and adds the source
 of each row. Do not edit it by hand.
@@ -71,51 +73,9 @@ The table below comes from the sign-off run "clean-clone .ci/run at commit 2fd10
 | model_c4_c3 | Capacitance of n4 with the ADC load over that of n3, fitted, at the model's trimmed code | at least 0.98, at most 1.02 | 0.98946 |  | slow_cold | model, fitted to schematic block runs, against the schematic | met on the schematic |
 <!-- end of results table -->
 
-### Extracted cells
+### Drawn cells in the sign-off
 
-The figures below come from `make signoff-extracted` at commit 57a907b, not from the run above.
-`tools/extracted_run.py` copies the project to build/extracted_run, where the ten drawn cells run from their
-extraction (capacitance only) and the bias, reference, compensation bias, switch drivers and input RC from their
-schematics, and every row of this configuration ran there (56 minutes on 8 cores). Three benches cannot run on the
-extracted cells, because they probe or replace subcircuits inside the drawn cells that the extraction flattens. The
-cmfb bench (rows cmfb_pm and output_cm) opens the CMFB loops at the sink gates, headroom probes a transconductor's
-tails, and thd probed Gin's tails by their subcircuit names. Its probe now takes either form, and thd was rerun alone
-on the extracted cells with `signoff sim signoff/saptrimlowpass.toml thd` in the same copy, which held that change of
-benches/filter_bench.py. Every row that ran there is met except the stretch row offset_sigma. The model's rows did
-not run there, because the model was built after that commit.
-
-| Row | Extracted, worst | Where |
-|---|---|---|
-| function_tt | 50.34 dB | tt |
-| function | 48.34 dB | slow_cold, 0.8 V |
-| function_gain | -0.075 dB | fast_hot, 0.8 V |
-| cutoff | +1.25 % | tt, 1.98 V |
-| cutoff_drift | -3.75 % | slow_cold, 85 C |
-| dc_gain | -0.061 dB | slow_cold, 85 C |
-| peaking | 0.095 dB | fast_hot, 85 C |
-| attenuation | 47.71 dB | fast_hot, -40 C |
-| thd | -52.13 dB (rerun) | fast_hot, 1.0 V |
-| noise | 244.3 uV | fast_hot |
-| noise_temperature | 288.6 uV | slow_cold, 85 C |
-| cmfb_pm | cannot run |  |
-| output_cm | cannot run |  |
-| bias_pm | 53.4 deg | slow_cold |
-| startup | 3.29 us | slow_cold |
-| dc_gain_mismatch | -0.120 dB | tt |
-| output_cm_mismatch | +25.0 mV | tt |
-| offset_sigma | 11.33 mV | tt |
-| power | 2.83 mW | tt |
-| ota_headroom | cannot run |  |
-| cutoff_mismatch | -1.20 % | tt |
-| peaking_mismatch | 0.019 dB | tt |
-| attenuation_mismatch | 49.6 dB | tt |
-
-In the run above the codes on the schematic at the trim point are 14 (cutoff) and 0 (compensation) at tt, 4 and 0
-at slow_cold, and 30 and 0 at fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.47 %, 3.24 % and
-1.83 %. The 3.24 % at slow_cold is over the 2.7 % of review finding C1 (pending c1_step). On the extracted cells
-(commit 57a907b, before the n4 part unit grew) the codes were 11 and 0, 2 and 0, and 24 and 2, with steps of
-2.59 %, 3.50 % and 2.04 %. The compensation sits at its lowest code at every corner on the schematic, so the range
-has no room below (see the design notes, Compensation range from the model's poles).
+CODES_AND_TIME
 
 The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
 the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
@@ -145,14 +105,14 @@ Python 3.11 and make. These commands do the set-up and work on a fresh machine:
 
 ```
 make trim     # trims the transistor schematic at the typical corner and prints each step, the codes and the response
-make layout   # draws every drawn cell and biquad A into build/layout/
+make layout   # draws every drawn cell and biquad A into build/layout/ and writes their netlists
 make test     # the tests (pytest); .ci/run calls this
 ```
 
 `make trim CORNER=slow_cold` trims at another corner. `make trim MODEL=1` runs the same procedure on the Python
-model instead, in a few seconds (see Model). `make trim` runs the schematic of every cell, whose codes are about four
-cutoff codes higher than those of the extracted cells. The Python targets install the packages in requirements.txt
-first.
+model instead, in a few seconds (see Model). `make trim` runs the schematic of every cell, and
+`python3 benches/filter_bench.py trim --extracted --corner tt` runs the trim bench with the drawn cells from their
+extraction. The Python targets install the packages in requirements.txt first.
 
 ## Trim procedure
 
@@ -181,16 +141,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature, ota_headroom, cutoff_mismatch, peaking_mismatch, attenuation_mismatch, model_q_a, model_q_b and model_c4_c3, on the whole macro, with every cell from its schematic and benches/wire_loads.spice. The planted fault damping_copy_23_legs must fail model_q_a |
+| signoff/saptrimlowpass.toml | models | the locked limits of the specification (signoff/saptrimlowpass.limits.toml) and the project's rows noise_temperature, ota_headroom, cutoff_mismatch, peaking_mismatch, attenuation_mismatch, model_q_a, model_q_b and model_c4_c3, on the whole macro, with the ten drawn leaf cells from their reduced extraction (build/netlist/, written by `make layout`), the other blocks from their schematics, and benches/wire_loads.spice. The planted fault damping_copy_23_legs, drawn and netlisted, must fail model_q_a |
 | signoff/saptrimlowpass_core.toml | analog | DRC, LVS and extraction of every drawn cell and of biquad A, one row on each cell alone, and the two planted faults |
 
 | Bench | Kind | Prints |
 |---|---|---|
 | function | trim, then a transient of a 1 MHz and a 20 MHz tone, 200 mVpp each | rejection_db, passband_gain_db |
-| trim | trim at 1.80 V and 27 C, AC at the point's supply and temperature | cutoff_error_pct, drift_pct, dc_gain_db, peaking_db, atten_20mhz_db, code_cutoff, code_comp, out_of_range, step_pct |
+| trim | trim at 1.80 V and 27 C, then AC at 1.62, 1.80 and 1.98 V (27 C) and at -40, 27 and 85 C (the corner's supply); a mismatch sample at the trim point only | cutoff_error_pct, drift_pct, dc_gain_db, peaking_db, atten_20mhz_db, code_cutoff, code_comp, out_of_range, step_pct |
 | thd | trim, then 500 kHz at 400 mVpp differential output | thd_db, gin_tail_vds_min_v |
-| noise | trim, then .noise | noise_uvrms, noise_share_BLOCK_pct |
-| cmfb | four CMFB loops opened at the sink gates (Tian), cutoff codes 0 and 31 | phase_margin_deg, output_cm_error_mv |
+| noise | trim with KLU, then .noise without it at the corner's temperature and at -40, 27 and 85 C | noise_uvrms, noise_temperature_uvrms, noise_share_BLOCK_pct |
+| cmfb | each CMFB loop opened at its sink gates inside a copy of its CMFB cell (Tian), cutoff codes 0 and 31 | phase_margin_deg, output_cm_error_mv |
 | bias | replica loop at compensation codes 0 and 7 with cutoff codes 0 and 31, and the reference loop | phase_margin_deg |
 | startup (deck) | 10 us ramp of supply, bench current, input and pins | settle_us |
 | power (deck) | idle transient | supply_mw |
@@ -200,9 +160,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | cap_array, ota, cmfb, biquad_a (decks, core) | each drawn cell alone | capacitance and branch tau, G and excess delay, CMFB common mode, biquad A gain |
 
 The function, trim, thd and noise benches are Python commands because they run the trim search inside one ngspice
-session. The benches include benches/wire_loads.spice, which `python3 -m trim.wire_loads` writes from spice/ and the
-configuration: the estimated wire loads of drawn cells that still run as schematics, and the wiring between biquad A's
-cells from its extraction. A test fails when the committed file is out of date.
+session. The benches include benches/wire_loads.spice, which `python3 -m trim.wire_loads` writes from spice/, the
+configuration and the extractions in build/extracted/: the estimated wire loads of drawn cells that still run as
+schematics, and the wiring between biquad A's cells, its assembly's extraction less its cells' own. A test fails when
+the committed file differs from what the build gives.
+
+`make layout` also writes the netlists that the models configuration simulates (build/netlist/), with
+tools/extracted_netlist.py from signoff's flat extraction: parallel fingers merged with the kit's m and mult, dummies
+dropped, coupling under 1 fF folded to ground, and the MIM coupling that Magic counts twice left out (design notes,
+MIM units' extracted coupling). It prints, for each cell, the devices and capacitors before and after and the share of
+the capacitance folded and left out.
 
 ## Model
 
@@ -249,7 +216,7 @@ describes the floorplan, the matching and the extracted capacitances.
 
 ![Biquad A, drawn](doc/core_layout.png)
 
-The picture is biquad A (1661 x 320 um): the four arrays at the left, then Gin, A1, A2 and the CMFBs of n1 and n2.
+The picture is biquad A (1682 x 321 um, doc/layout.rst): the four arrays at the left, then Gin, A1, A2 and the CMFBs of n1 and n2.
 `$PYTHON_EXE tools/plot_layout.py` draws it from build/layout/sapt_biquad_a.gds.
 
 ## Block benches and long runs
@@ -260,7 +227,7 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 
 | Target | Runs | Where the result is kept |
 |---|---|---|
-| `make crossings` | the shortest bench of every block and the trim bench at the crossings: slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives | build/crossings/, summarised in doc/design_notes.rst |
+| `make crossings` | the shortest bench of every block and the trim bench at the crossings (slow and cold at 1.98 V, fast and hot at 1.62 V, ss with low and ff with high passives), with the drawn cells from their extraction | build/crossings/, with the misses in misses.txt, summarised in the design notes (Crossings on the drawn cells) |
 | `make mode-check CORNER=...` | the macro in ngspice's default and HSPICE modes, with their largest node and AC differences | build/mode_check/, quoted in doc/design_notes.rst |
 | `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (results in the design notes) |
 | `make sweeps` | the model's cutoff against code at every corner, the model trim over 1000 mismatch parts, THD against amplitude from the large-signal model with a transistor check at 400 mVpp, and the dc deck over 200 mismatch samples | build/sweeps/ (CSV and a summary each, quoted in the design notes) |
@@ -282,7 +249,7 @@ about 40 uA over L, at 10 kHz, 100 kHz, 1 MHz and 10 MHz.
 | benches/ | the bench ports of the macro, the filter and macro benches, the decks, the cell decks (cells/) and block benches (blocks/) |
 | trim/ | the tester procedure, the ngspice session, the measurement code and the wire-load file's generator |
 | model/ | the Python model, its block runs and fit, the large-signal and mismatch variants, and the fitted parameters of each corner (model/parameters/, generated) |
-| tools/ | corner headers, the sizing tables, the block bench runner, the long sweeps, the datasheet generator and the plot scripts |
+| tools/ | corner headers, the sizing tables, the block bench runner, the drawn cells' reduced netlists, the MIM unit check, the long sweeps, the datasheet and layout table generators, the CI's CPU sampler and the plot scripts |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | the datasheet (generated) with its plots, the design review table, the design notes and the floorplan |
 | tests/ | pytest cases for the measurement, search, wire-load, model, sweep and datasheet code, and the planted faults (tests/cases/faults/) |
