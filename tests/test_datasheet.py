@@ -42,7 +42,8 @@ def test_rows_map_to_their_spec_and_source(config):
     assert by_name["peaking"]["Source"] == "schematic"
     assert by_name["peaking_stretch"]["about"] == "Passband peaking"
     assert by_name["power"]["Source"] == "extracted (sapt_ota_13), schematic (sapt_bias, sapt_cmfb_13)"
-    assert by_name["model_agreement"]["Source"] == MODEL_SOURCE
+    assert by_name["model_agreement"]["Source"] == (
+        f"{MODEL_SOURCE}: extracted (sapt_ota_13), schematic (sapt_bias, sapt_cmfb_13)")
     assert by_name["model_agreement"]["Worst"] == ""
 
 

@@ -75,7 +75,15 @@ The table below comes from the sign-off run "clean-clone .ci/run at commit 2fd10
 
 ### Drawn cells in the sign-off
 
-CODES_AND_TIME
+In the clean-clone run of `.ci/run` at commit 62b22fd, with the drawn cells from their reduced extraction, the trim
+at 1.80 V and 27 C takes cutoff and compensation codes 13 and 0 at tt, 3 and 0 at slow_cold and 28 and 1 at
+fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.51 %, 3.35 % and 1.85 %. The 3.35 % at
+slow_cold is over the 2.7 % of review finding C1 (pending c1_step). The 20 mismatch samples trim to cutoff codes 12
+to 14, all at compensation code 0. The four crossings trim to cutoff codes 3 to 28 and compensation codes 0 and 1
+(design notes, Crossings on the drawn cells, from `make crossings` with the sources of commit 9928c0b). The
+compensation sits at its lowest code at tt and slow_cold, so the range has no room below at those corners. The
+whole of that CI run took 186.4 CPU minutes and 29 minutes on 8 cores; the design notes give each bench's share
+(CI time on the drawn cells).
 
 The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
 the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
@@ -129,8 +137,9 @@ the frequencies it reads: 100 kHz and 5.00 MHz for the cutoff, eleven points fro
 
 The search (trim/search.py) takes its measurements through one interface, a `response(cut, comp, frequencies)`
 method, so a model can serve it as well as the transistors. On the transistors it drives ngspice through its shared
-library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 10 to 14
-AC analyses, each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
+library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 6 to 10
+AC analyses (6 at tt, at slow_cold and in every mismatch sample, 8 at fast_hot, in the trim bench's logs of
+the clean-clone run at commit 62b22fd), each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
 use Python 3.12 syntax and do not import on Python 3.11.
 
 ## Sign-off
@@ -199,14 +208,16 @@ integrated noise with the output pair's kT/C beside it.
 
 | Corner | Codes (model) | Agreement | Q_A | Q_B | C4/C3 | Model noise | kT/C of n4 |
 |---|---|---|---|---|---|---|---|
-| tt | 14, 0 | -0.24 % | 0.5444 | 1.2995 | 1.0007 | 230.0 uV | 40.3 uV |
-| slow_cold | 5, 0 | -0.27 % | 0.5439 | 1.3069 | 0.9895 | 193.2 uV | 38.1 uV |
-| fast_hot | 27, 1 | -0.12 % | 0.5445 | 1.2943 | 1.0088 | 236.2 uV | 40.8 uV |
+| tt | 13, 0 | -0.45 % | 0.5449 | 1.2925 | 1.0117 | 233.8 uV | 39.5 uV |
+| slow_cold | 4, 0 | -0.75 % | 0.5427 | 1.2939 | 1.0095 | 196.4 uV | 37.2 uV |
+| fast_hot | 25, 2 | -0.01 % | 0.5463 | 1.2914 | 1.0133 | 238.1 uV | 40.5 uV |
 
-The table comes from the bench model in the clean-clone run of `.ci/run` at commit 2fd1012 (model, fitted to
-schematic block runs, against the schematic). The noise bench of the same run gives 230.4 uV at tt for the
-transistors trimmed to the same codes. With the planted fault damping_copy_23_legs (one leg a side short in A1's
-damping copy) the same bench reads Q_A 0.567 to 0.568 at every corner, outside its row.
+The table comes from the bench model in the clean-clone run of `.ci/run` at commit 62b22fd: the model is fitted to
+block runs of the same netlist that it is compared with, the ten drawn cells from their reduced extraction and the
+other blocks from their schematics. The noise bench of the same run gives 234.3 uV at tt for the transistors
+trimmed to the same codes. At fast_hot the transistors trim to codes 28 and 1, the model to 25 and 2. With the
+planted fault damping_copy_23_legs (one leg a side short in A1's damping copy, drawn and extracted) the same bench
+reads Q_A 0.566 to 0.570, outside its row.
 
 ## Layout
 
