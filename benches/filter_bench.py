@@ -13,13 +13,18 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from trim.measure import cutoff_hz, integrated_noise, thd_db, tone  # noqa: E402
 from trim.ngspice_shared import GENERATOR, SimulationError  # noqa: E402
-from trim.search import CUT_MAX, CUTOFF_HZ, Search  # noqa: E402
+from trim.search import CUT_MAX, CUTOFF_HZ, Reference, Search  # noqa: E402
 from trim.transistor import TRIM_TEMP, TRIM_VDD, TRIM_VICM, TransistorPart  # noqa: E402
 
 # Block of each instance path inside the macro
 BLOCKS = [("xa.xgin", "gin"), ("xa.xa1", "a1"), ("xa.xa2", "a2"), ("xb.xb1", "b1"), ("xb.xb2", "b2"),
           ("xa.xcm", "cmfb"), ("xb.xcm", "cmfb"), ("xa.xc", "cap_array"), ("xb.xc", "cap_array"),
-          ("xbias", "bias"), ("xref", "vcm_ref"), ("xcomp", "comp_bias"), ("xdrv", "switch_driver")]
+          ("xbias", "bias"), ("xref", "vcm_ref"), ("xcomp", "comp_bias"), ("xdrv", "switch_driver"),
+          ("xin", "input_rc")]
+# Noisy devices of the bench around the macro (benches/ports.spice): the source resistors, the ADC inputs'
+# resistors, the bias source's resistor and the trim pins' series resistors
+BENCH_DEVICES = ("rsrcp", "rsrcn", "radcp", "radcn", "rref", *(f"rcut{bit}" for bit in range(5)),
+                 *(f"rcomp{bit}" for bit in range(3)))
 
 
 class Point:
@@ -79,11 +84,29 @@ def read_response(part, vdd, temp, vicm, points=80):
     return response, cutoff_hz(response.frequency, response.gain, 1e4)
 
 
+# The shape row's band: above 4 MHz the cutoff code's half step alone moves the gain by up to about 0.28 dB
+SHAPE_LOW_HZ = 1e5
+SHAPE_HIGH_HZ = 4e6
+
+
+def shape(part, response):
+    """The trimmed response against the reference (the ideal Butterworth times the input network's own response
+    from the same AC analysis), at the trim point."""
+    reference = Reference(part.input)
+    say(f"shape_dev_db = {reference.largest_deviation(response, SHAPE_LOW_HZ, SHAPE_HIGH_HZ):.4f}")
+    for frequency in (5e6, 7.5e6, 2e7):
+        say(f"dev_{frequency / 1e6:g}mhz_db = {reference.deviation(response, frequency, SHAPE_LOW_HZ):+.4f}")
+    for frequency in (4e6, 5e6):
+        say(f"input_droop_{frequency / 1e6:g}mhz_db = {part.input.relative_db(frequency, SHAPE_LOW_HZ):+.4f}")
+
+
 def bench_trim(point):
     part, result = trimmed_part(point, "trim", conditions=False)
     say(f"code_cutoff = {result.code_cutoff}")
     say(f"code_comp = {result.code_comp}")
     say(f"out_of_range = {int(result.out_of_range)}")
+    say(f"comp_pinned = {int(result.comp_pinned)}")
+    say(f"responses = {result.simulated}")
 
     # a mismatch sample is read at the trim point alone
     if point.mismatch:
@@ -94,14 +117,17 @@ def bench_trim(point):
         say(f"dc_gain_db = {reference:.4f}")
         say(f"peaking_db = {response.peaking_db(1e4, cutoff):.4f}")
         say(f"atten_20mhz_db = {reference - response.gain_db(2e7):.3f}")
+        shape(part, response)
         return
 
     # cutoff at each supply, 27 C
     cutoffs = {}
     for vdd in TRIM_SUPPLIES:
-        _, cutoffs[vdd] = read_response(part, vdd, TRIM_TEMP, point.vicm)
+        response, cutoffs[vdd] = read_response(part, vdd, TRIM_TEMP, point.vicm)
         say(f"{vdd:.2f} V, 27 C: cutoff {cutoffs[vdd] / 1e6:.4f} MHz")
         say(f"cutoff_error_pct = {100 * (cutoffs[vdd] / CUTOFF_HZ - 1):.3f}")
+        if abs(vdd - TRIM_VDD) < 1e-6 and abs(point.vicm - TRIM_VICM) < 1e-6:
+            shape(part, response)
 
     # drift and response at each temperature, the corner's supply
     cutoff_27 = next((cutoff for vdd, cutoff in cutoffs.items() if abs(vdd - point.vdd) < 1e-6), None)
@@ -176,10 +202,13 @@ def bench_thd(point):
 
 
 def block_of(name):
+    """The block of a device's noise vector (onoise_ and the device's path), or a failure for a device of none."""
     for path, block in BLOCKS:
         if f".xdut.{path}" in name:
             return block
-    return "other"
+    if name.removeprefix("onoise_").split(".")[-1].lower() in BENCH_DEVICES:
+        return "bench"
+    raise SimulationError(f"noise device {name} belongs to no block of the macro or the bench")
 
 
 def noise_session(part, point, temp):

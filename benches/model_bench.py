@@ -18,6 +18,20 @@ from trim.ngspice_shared import Session, SimulationError  # noqa: E402
 from trim.search import Search  # noqa: E402
 
 SWEEP = (1e4, 3e7, 80)
+# The cutoff codes that bound every trim of the corners, crossings and mismatch samples
+AGREEMENT_CODES = (2, 29)
+
+
+def agreement(part, model, cut, comp):
+    """The transistors' and the model's cutoff at one code pair, from one AC sweep each."""
+    measured = part.ac(*SWEEP)
+    modelled = model.response(cut, comp, measured.frequency)
+    cutoffs = [cutoff_hz(response.frequency, response.gain, SWEEP[0]) for response in (measured, modelled)]
+    for label, response, cutoff in zip(("transistors", "model"), (measured, modelled), cutoffs):
+        reference = response.gain_db(SWEEP[0])
+        say(f"  {label:<11} cutoff {cutoff / 1e6:.4f} MHz, peaking {response.peaking_db(SWEEP[0], cutoff):.3f} dB, "
+            f"20 MHz {reference - response.gain_db(2e7):.2f} dB down, dc {reference:+.3f} dB")
+    say(f"cutoff_agreement_pct = {100 * (cutoffs[1] / cutoffs[0] - 1):.3f}")
 
 
 def run(point):
@@ -32,21 +46,23 @@ def run(point):
     say("model trim")
     result = Search(ModelPart(parameters), report=lambda line: say(f"  {line}")).run()
     cut, comp = result.code_cutoff, result.code_comp
-    say(f"q_a = {model.q_a(cut):.5f}")
-    say(f"q_b = {model.q_b(cut):.5f}")
+    say(f"comp_pinned = {int(result.comp_pinned)}")
+    # Q of each biquad from the model's poles at its trimmed codes, with the excess phase and the switches in them
+    q_a, q_b = model.pole_q(cut, comp)
+    say(f"q_a = {q_a:.5f}")
+    say(f"q_b = {q_b:.5f}")
+    say(f"  G/C ratios without the excess phase or the switches: Q_A {model.q_a(cut):.5f}, Q_B {model.q_b(cut):.5f}")
     say(f"c4_c3 = {model.c4_c3(cut):.5f}")
 
-    # transistors at the model's codes, one full sweep for both cutoffs
-    say(f"transistor AC at cutoff code {cut}, compensation code {comp}")
-    part.set_codes(cut, comp)
-    measured = part.ac(*SWEEP)
-    modelled = model.response(cut, comp, measured.frequency)
-    cutoffs = [cutoff_hz(response.frequency, response.gain, SWEEP[0]) for response in (measured, modelled)]
-    for label, response, cutoff in zip(("transistors", "model"), (measured, modelled), cutoffs):
-        reference = response.gain_db(SWEEP[0])
-        say(f"  {label:<11} cutoff {cutoff / 1e6:.4f} MHz, peaking {response.peaking_db(SWEEP[0], cutoff):.3f} dB, "
-            f"20 MHz {reference - response.gain_db(2e7):.2f} dB down, dc {reference:+.3f} dB")
-    say(f"cutoff_agreement_pct = {100 * (cutoffs[1] / cutoffs[0] - 1):.3f}")
+    # transistors at the model's codes, one full sweep for both cutoffs; then at the top compensation code and at
+    # the ends of the cutoff codes that a trim may take (AGREEMENT_CODES), away from the point where the model's
+    # fixed node capacitance was taken from the same macro
+    for label, (at_cut, at_comp) in [("trimmed", (cut, comp)), ("top compensation", (cut, 7)),
+                                     ("lowest cutoff", (AGREEMENT_CODES[0], comp)),
+                                     ("highest cutoff", (AGREEMENT_CODES[1], comp))]:
+        say(f"transistor AC at cutoff code {at_cut}, compensation code {at_comp} ({label})")
+        part.set_codes(at_cut, at_comp)
+        agreement(part, model, at_cut, at_comp)
 
     # model noise, with the output pair's kT/C beside it
     frequency = np.logspace(3, np.log10(2e7), 200)

@@ -3,7 +3,7 @@
 # Size the array as in spice/sapt_cap_array.spice
 set unit_side 7.56
 set base_units 19
-set damped_base_units 15
+set damped_base_units 16
 set switch_width 0.5
 set switch_length 2.29
 set n4_base_units 14

@@ -401,13 +401,11 @@ class BlockRuns:
                 part.command(f"alter @iinj_{node}p[acmag]=0")
                 part.command(f"alter @iinj_{node}n[acmag]=0")
             impedance = np.array(columns).transpose(2, 1, 0)
-            admittance = np.linalg.inv(impedance)
             model = Filter(shell)
-            for position, node in enumerate(NODES):
-                known = self.known_admittance(model, node, cut, comp, frequency)
-                rest = admittance[:, position, position] - known
-                fixed[node].append(float(rest[-1].imag / (2 * np.pi * frequency[-1])))
-                conductance[node].append(float(rest[0].real))
+            known = [self.known_admittance(model, node, cut, comp, frequency) for node in NODES]
+            for node, (capacitance, loss) in zip(NODES, node_rest(impedance, frequency, known)):
+                fixed[node].append(capacitance)
+                conductance[node].append(loss)
         part.command("alter @vinp[acmag]=0.5")
         part.command("alter @vinn[acmag]=0.5")
         nodes = {}
@@ -432,6 +430,18 @@ class BlockRuns:
         if node == "n4":
             total += s * ADC_CAPACITANCE / (1 + s * ADC_RESISTANCE * ADC_CAPACITANCE)
         return total
+
+
+def node_rest(impedance, frequency, known):
+    """Fixed capacitance and conductance of each node pair: the diagonal of the pairs' admittance matrix, the
+    inverse of the impedance matrix (frequency, driven pair, sensed pair), less the admittance that the model
+    already carries on the pair. The capacitance comes from the highest frequency, the conductance from the lowest."""
+    admittance = np.linalg.inv(np.asarray(impedance))
+    rest = []
+    for position, carried in enumerate(known):
+        left = admittance[:, position, position] - carried
+        rest.append((float(left[-1].imag / (2 * np.pi * frequency[-1])), float(left[0].real)))
+    return rest
 
 
 def fit(header, netlist, session, vdd, temp, report=print, log_path=None):

@@ -204,6 +204,21 @@ class Filter:
         frequencies = np.asarray(frequencies, float)
         return Response(frequencies, self.gain(cut, comp, frequencies))
 
+    def input_response(self, frequencies):
+        """The input network's own response: its gain over one pole."""
+        frequencies = np.asarray(frequencies, float)
+        return Response(frequencies, self.p.input_gain / (1 + 2j * np.pi * frequencies * self.p.input_tau))
+
+    def pole_q(self, cut, comp):
+        """Q of biquad A and biquad B from the model's poles, with the copies' excess phase and the switches' series
+        resistance in them: the two complex pairs near the cutoff, the lower Q first."""
+        system, _ = self.state_space(cut, comp)
+        pairs = sorted(abs(pole) / (-2 * pole.real) for pole in system.poles()
+                       if pole.imag > 0 and 2 * np.pi * 2e6 < abs(pole) < 2 * np.pi * 1.2e7)
+        if len(pairs) != 2:
+            raise ValueError(f"expected two pole pairs near the cutoff at codes {cut} and {comp}, found {len(pairs)}")
+        return pairs[0], pairs[1]
+
     def q_a(self, cut):
         """Q of biquad A from its copies' G and its node capacitances, without excess phase or losses."""
         a1, a2 = self.p.transconductors["a1"].copies, self.p.transconductors["a2"].copies
@@ -276,3 +291,6 @@ class ModelPart:
 
     def response(self, cut, comp, frequencies):
         return self.filter.response(cut, comp, frequencies)
+
+    def input_response(self, frequencies):
+        return self.filter.input_response(frequencies)

@@ -75,7 +75,8 @@ Xbit4_15 top b4 vss sapt_cap_unit
 .ends sapt_cap_array
 
 * n1 and n3 carry about 0.5 pF more of their own than n2 and n4 once extracted: the damping copy, the larger CMFB
-* and its sense bus. Four fewer base units bring n1 within 1.4 % of n2 and n3 within 1 % of n4 with the ADC load.
+* and its sense bus. Three fewer base units than the plain array put Q_A from the model's poles within 1 % of its
+* design value where Q_B is at its own, on the extracted cells.
 .subckt sapt_cap_array_damped top vss vp b0 b1 b2 b3 b4
 * base, always on
 Xbase0 top vp vss sapt_cap_unit
@@ -93,6 +94,7 @@ Xbase11 top vp vss sapt_cap_unit
 Xbase12 top vp vss sapt_cap_unit
 Xbase13 top vp vss sapt_cap_unit
 Xbase14 top vp vss sapt_cap_unit
+Xbase15 top vp vss sapt_cap_unit
 
 * bit 0, weight 1
 Xbit0_0 top b0 vss sapt_cap_unit

@@ -106,3 +106,32 @@ def test_offset_without_its_row_or_count_fails(tmp_path):
     garbled.write_text("sample,gain_db\n1,0\n")
     with pytest.raises(DatasheetError):
         offset_text([OFFSET_ROW], garbled, "garbled")
+
+
+TRIM_LOG = """trim: tt, point 1.8 V 27 C vicm 0.9 V
+trimmed: code_cutoff=12 code_comp=4 out_of_range=0 comp_pinned=0, 8 responses, 70 frequency points
+code_cutoff = 12
+code_comp = 4
+out_of_range = 0
+comp_pinned = 0
+responses = 8
+cutoff_error_pct = 0.299
+shape_dev_db = 0.1004
+input_droop_4mhz_db = -0.2932
+input_droop_5mhz_db = -0.4501
+step_pct = 2.510
+"""
+
+
+def test_trim_figures_are_read_from_the_bench_output():
+    from datasheet import trim_figures, trim_table
+    values = trim_figures(TRIM_LOG, "tt")
+    assert (values["code_cutoff"], values["code_comp"], values["responses"]) == (12, 4, 8)
+    table = "\n".join(trim_table([("tt", values)]))
+    assert "12, 4" in table and "-0.293, -0.450" in table
+
+
+def test_a_trim_log_without_a_figure_fails():
+    from datasheet import trim_figures
+    with pytest.raises(DatasheetError, match="comp_pinned"):
+        trim_figures(TRIM_LOG.replace("comp_pinned = 0\n", ""), "tt")

@@ -3,11 +3,11 @@
 import numpy as np
 import pytest
 
-from model.blocks import branch, lead_lag
-from model.filter import ADC_CAPACITANCE, COPIES, NODES, Array, Copy, Filter, ModelPart, Node, Parameters, \
-    Transconductor
+from model.blocks import branch, lead_lag, node_rest
+from model.filter import ADC_CAPACITANCE, BOLTZMANN, COPIES, NODES, Array, Copy, Filter, ModelPart, Node, \
+    Parameters, Transconductor
 from trim.ngspice_shared import SimulationError
-from trim.search import Search
+from trim.search import START_COMP, Search
 
 G = 160e-6
 UNIT = 100e-15
@@ -60,10 +60,66 @@ def test_q_follows_each_node():
 
 
 def test_model_trims_to_its_code():
-    print("trimming the ideal model placed at codes 9 and 22")
+    print("trimming the ideal model placed at codes 9 and 22; it is the reference, so it reads within half a code "
+          "of zero at the start code and keeps it")
     for code in (9, 22):
         result = Search(ModelPart(ideal(code)), report=lambda line: None).run()
-        assert (result.code_cutoff, result.code_comp, result.out_of_range) == (code, 0, False)
+        assert (result.code_cutoff, result.code_comp, result.out_of_range, result.comp_pinned) == \
+            (code, START_COMP, False, False)
+
+
+def test_pole_q_of_the_ideal_model():
+    print("Q of each biquad from the poles of the ideal model")
+    q_a, q_b = Filter(ideal()).pole_q(16, 0)
+    assert q_a == pytest.approx(13 / 24, rel=2e-3)
+    assert q_b == pytest.approx(1.3, rel=2e-3)
+
+
+def test_pole_q_sees_the_switch_resistance():
+    print("a series resistance on n3's branches lowers Q_B in the poles but not in the G/C ratio")
+    parameters = ideal()
+    parameters.arrays["damped"] = Array(parameters.arrays["damped"].base_c, [2e-9] * 8,
+                                        parameters.arrays["damped"].step_c, [2e-9] * 8)
+    model = Filter(parameters)
+    assert model.q_b(16) == pytest.approx(1.3, rel=1e-9)
+    assert model.pole_q(16, 0)[1] < 1.3 * 0.98
+
+
+def test_each_noise_source_density():
+    print("known densities of every kind of noise source")
+    density = 3e-12
+    noise = {("a1", "o2"): [density] * 4, ("gin", "core"): [2 * density] * 4, "input": [4 * density] * 4}
+    parameters = ideal(noise=noise)
+    parameters.nodes["n2"].sink_noise = [5 * density] * 4
+    model = Filter(parameters)
+    frequencies = np.array([1e4, 1e6])
+    assert np.allclose(model.source_density(("a1", "o2", "noise"), 16, 0, frequencies), density ** 2)
+    assert np.allclose(model.source_density(("gin", "core"), 16, 0, frequencies), (2 * density) ** 2)
+    assert np.allclose(model.source_density(("input", "noise"), 16, 0, frequencies), (4 * density) ** 2)
+    assert np.allclose(model.source_density(("n2", "sink"), 16, 0, frequencies), (5 * density) ** 2)
+    # each switch branch: 4kT Rd a side, both sides in the differential voltage
+    capacitance, resistance = model.node_branches("n1", 16, 0)[1]
+    expected = 2 * 4 * BOLTZMANN * (27 + 273.15) * resistance
+    assert np.allclose(model.source_density(("n1", 1, "noise"), 16, 0, frequencies), expected)
+
+
+def test_node_rest_recovers_a_known_network():
+    print("fixed capacitance and conductance of four coupled node pairs from their impedance matrix")
+    frequency = np.array([1e5, 3e6])
+    capacitance = np.array([1.0e-12, 1.5e-12, 2.0e-12, 2.5e-12])
+    conductance = np.array([1e-6, 2e-6, 3e-6, 4e-6])
+    carried = np.array([0.5e-12, 0.25e-12, 0.0, 1.0e-12])
+    coupling = np.array([[0, -150e-6, 0, 0], [160e-6, 0, 0, 0], [0, 170e-6, 0, -80e-6], [0, 0, 90e-6, 0]])
+    impedance, known = [], []
+    for f in frequency:
+        s = 2j * np.pi * f
+        admittance = np.diag(conductance + s * (capacitance + carried)) + coupling
+        impedance.append(np.linalg.inv(admittance))
+    known = [s_known for s_known in (2j * np.pi * frequency[:, None] * carried).T]
+    rest = node_rest(np.array(impedance), frequency, known)
+    for (found_c, found_g), c, g in zip(rest, capacitance, conductance):
+        assert found_c == pytest.approx(c, rel=1e-9)
+        assert found_g == pytest.approx(g, rel=1e-6)
 
 
 def test_noise_of_the_input_and_of_gin():

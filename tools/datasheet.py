@@ -16,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim.search import CUT_MAX, CUTOFF_HZ, PEAKING_LIMIT_DB, REFERENCE_HZ, START_COMP, TARGET_DB  # noqa: E402
+from trim.search import (COMP_CODES, COMP_READ_HZ, CUT_MAX, CUTOFF_HZ, REFERENCE_HZ, RESIDUAL_WEIGHT,  # noqa: E402
+                         START_COMP, TARGET_DB)
 
 CONFIG = Path("signoff/saptrimlowpass.toml")
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
@@ -319,22 +320,70 @@ def corner_rows(config):
 def trim_steps():
     reference = f"{REFERENCE_HZ / 1e3:.0f} kHz"
     cutoff = f"{CUTOFF_HZ / 1e6:.2f} MHz"
-    if START_COMP == 0:
-        compensation = (f"Step the compensation code up from 0 and keep the first code whose peaking (the largest "
-                        f"gain from {reference} to {cutoff} over the gain at {reference}) is at most "
-                        f"{PEAKING_LIMIT_DB} dB.")
-    else:
-        compensation = (f"From compensation code {START_COMP}, step down while the next lower code still has a "
-                        f"peaking (the largest gain from {reference} to {cutoff} over the gain at {reference}) of "
-                        f"at most {PEAKING_LIMIT_DB} dB, or up to the first code that has.")
+    read = f"{COMP_READ_HZ / 1e6:.3f} MHz"
     return [
         f"#. With the compensation pins at code {START_COMP}, set the cutoff bits from cut4 down to cut0. Keep each "
         f"bit while the gain at {cutoff} relative to the gain at {reference} stays above {TARGET_DB} dB, then take "
         f"the nearer of the two codes that bracket {TARGET_DB} dB.",
-        f"#. {compensation}",
+        f"#. Read the compensation: the gain at {read} relative to {reference}, less the reference response there "
+        f"(the ideal fourth-order Butterworth at {cutoff} times the input network's own response), less "
+        f"{RESIDUAL_WEIGHT} times the same deviation at {cutoff}. Start at code {START_COMP} and step the way the "
+        f"reading points (up while it is positive, down while it is negative) until its sign changes, then take "
+        f"the code of the two with the smaller reading. At code {min(COMP_CODES)} or {max(COMP_CODES)} without a "
+        f"change of sign, extend the line through the last two readings; if it crosses zero more than half a code "
+        f"beyond the end, the part is reported as comp_pinned.",
         f"#. Check the cutoff again at that compensation code. Step from the code found to the two neighbours that "
         f"bracket {TARGET_DB} dB and take the nearer one.",
     ]
+
+
+# What the trim bench prints once for each part, at the trim point
+TRIM_FIGURES = ["code_cutoff", "code_comp", "out_of_range", "comp_pinned", "responses", "step_pct", "shape_dev_db",
+                "input_droop_4mhz_db", "input_droop_5mhz_db"]
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+]?\d[\d.eE+-]*)$")
+
+
+def trim_figures(text, source):
+    """The first value of each trim figure in a trim bench's output."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in TRIM_FIGURES:
+            values.setdefault(match.group(1), float(match.group(2)))
+    missing = [name for name in TRIM_FIGURES if name not in values]
+    if missing:
+        raise DatasheetError(f"{source} does not print {', '.join(missing)}")
+    return values
+
+
+def trims(run, config, crossings=None):
+    """The trim figures of each corner of a run and, if given, of each crossing of make crossings."""
+    found = []
+    for corner in config.get("corner", []):
+        log = Path(run) / "spec" / "trim" / corner["name"] / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        found.append((corner["name"], trim_figures(log.read_text(), log)))
+    if crossings:
+        logs = sorted(Path(crossings).glob("*.txt"))
+        logs = [log for log in logs if log.name != "misses.txt"]
+        if not logs:
+            raise DatasheetError(f"{crossings} holds no crossing's output")
+        found += [(log.stem, trim_figures(log.read_text(), log)) for log in logs]
+    return found
+
+
+def trim_table(found):
+    rows = []
+    for label, values in found:
+        rows.append((label, f"{values['code_cutoff']:.0f}, {values['code_comp']:.0f}",
+                     "yes" if values["out_of_range"] or values["comp_pinned"] else "no",
+                     f"{values['step_pct']:.2f}", f"{values['shape_dev_db']:.3f}",
+                     f"{values['input_droop_4mhz_db']:+.3f}, {values['input_droop_5mhz_db']:+.3f}",
+                     f"{values['responses']:.0f}"))
+    return list_table(["Corner", "Codes (cutoff, compensation)", "At an end", "Cutoff step (%)",
+                       "Shape deviation to 4 MHz (dB)", "Input network at 4 and 5 MHz (dB)", "Responses"],
+                      rows, [22, 14, 8, 10, 14, 16, 10])
 
 
 def sigma_interval(count, confidence=0.95):
@@ -382,7 +431,8 @@ def offset_text(rows, sweep=None, sweep_name=None):
             + " The longer sweep is the figure to design with.", ""]
 
 
-def datasheet(name, rows, config, trim_log=None, trim_name=None, root=ROOT, sweep=None, sweep_name=None):
+def datasheet(name, rows, config, trim_log=None, trim_name=None, root=ROOT, sweep=None, sweep_name=None,
+              trimmed=None, crossings_name=None):
     readme = (Path(root) / "README.md").read_text()
     width, height = biquad_a_size(root)
     out = [f'.. Generated by tools/datasheet.py from the sign-off run "{name}".',
@@ -448,16 +498,27 @@ def datasheet(name, rows, config, trim_log=None, trim_name=None, root=ROOT, swee
     out += [
         "You trim every part once at test, at 1.80 V and 27 C with the input common mode at 0.9 V. The search reads "
         f"the differential gain at {REFERENCE_HZ / 1e3:.0f} kHz and {CUTOFF_HZ / 1e6:.2f} MHz for the cutoff, and at "
-        f"eleven frequencies from {REFERENCE_HZ / 1e3:.0f} kHz to {CUTOFF_HZ / 1e6:.2f} MHz for the peaking.", ""]
+        f"29 evenly spaced frequencies from {REFERENCE_HZ / 1e3:.0f} kHz to {CUTOFF_HZ / 1e6:.2f} MHz for the "
+        f"compensation, among them {COMP_READ_HZ / 1e6:.3f} MHz, with the input network's own response from Gin's "
+        "inputs in the same sweep.", ""]
     out += trim_steps() + [""]
     out += [
         f"If the cutoff code runs into either end of its range, it is clamped at 0 or {CUT_MAX} and the part is "
-        "reported as out of range. The same applies when no compensation code meets the peaking limit, and the "
-        "code with the least peaking is then kept.", "",
+        "reported as out of range. A part whose compensation reading crosses zero beyond either end of its range "
+        "keeps the end code and is reported as comp_pinned.", "",
         "Each line of the log is one step, with the phase, the code pair, the measured value and the decision. The "
         f"value is the gain at {CUTOFF_HZ / 1e6:.2f} MHz relative to {REFERENCE_HZ / 1e3:.0f} kHz on cutoff, "
-        "recheck and bracket lines, and the peaking on peaking lines. The last line of the search gives the codes "
-        "and the number of responses that it took.", ""]
+        "recheck and bracket lines, and the compensation reading on reading and comp lines. The last line of the "
+        "search gives the codes, both flags and the number of responses that it simulated.", ""]
+    if trimmed:
+        out += heading("Codes at each corner", "-")
+        crossing_text = f", and at the crossings from {crossings_name}" if crossings_name else ""
+        out += [f"Each corner's trim at 1.80 V and 27 C, from the trim bench of the sign-off run {name}{crossing_text}. "
+                "At an end means that the cutoff code was clamped or the compensation pinned. The shape deviation is "
+                "the largest deviation of the trimmed gain from the reference response from 100 kHz to 4 MHz. The "
+                "input network's own response, from the source to Gin's inputs relative to 100 kHz, is the droop "
+                "that the reference carries.", ""]
+        out += trim_table(trimmed)
     if trim_log:
         out += [f"The example below is the output of {trim_name}.", ""]
         out += literal(Path(trim_log).read_text().rstrip().replace(f"{Path(root).resolve()}/", ""))
@@ -538,11 +599,13 @@ def replace_results(readme, table):
     return readme[:begin + len(BEGIN)] + "\n" + table + "\n" + readme[end:]
 
 
-def build(run, name, config_path=CONFIG, trim_log=None, trim_name=None, root=ROOT, sweep=None, sweep_name=None):
+def build(run, name, config_path=CONFIG, trim_log=None, trim_name=None, root=ROOT, sweep=None, sweep_name=None,
+          crossings=None, crossings_name=None):
     """Text of the datasheet and of the README, or an error before anything is written."""
     config = load_config(config_path, root)
     rows = results(run, config)
-    sheet = datasheet(name, rows, config, trim_log, trim_name, root, sweep, sweep_name)
+    trimmed = trims(run, config, crossings)
+    sheet = datasheet(name, rows, config, trim_log, trim_name, root, sweep, sweep_name, trimmed, crossings_name)
     readme = replace_results((Path(root) / "README.md").read_text(), readme_table(name, rows))
     return sheet, readme, rows
 
@@ -562,16 +625,21 @@ def main():
     parser.add_argument("--trim-name", help="the trim run's name, with its corner and commit")
     parser.add_argument("--offset-sweep", type=Path, help="build/sweeps/dc_mismatch.csv of make sweep-dc_mismatch")
     parser.add_argument("--offset-name", help="the sweep's name, with its netlist and commit")
+    parser.add_argument("--crossings", type=Path, help="build/crossings of make crossings")
+    parser.add_argument("--crossings-name", help="the crossings run's name, with its commit")
     args = parser.parse_args()
     try:
         if args.trim_log and not args.trim_name:
             raise DatasheetError("name the trim run with --trim-name")
         if args.offset_sweep and not args.offset_name:
             raise DatasheetError("name the offset sweep with --offset-name")
+        if args.crossings and not args.crossings_name:
+            raise DatasheetError("name the crossings run with --crossings-name")
         if args.trim_log and not args.trim_log.is_file():
             raise DatasheetError(f"{args.trim_log} is missing")
         sheet, readme, rows = build(args.run, args.name, args.config, args.trim_log, args.trim_name,
-                                    sweep=args.offset_sweep, sweep_name=args.offset_name)
+                                    sweep=args.offset_sweep, sweep_name=args.offset_name,
+                                    crossings=args.crossings, crossings_name=args.crossings_name)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError, KeyError) as failure:
         print(f"datasheet: {failure}", file=sys.stderr)
         return 1

@@ -32,7 +32,10 @@ _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_
 # Lines that void a result, whatever ngspice returns
 FATAL = re.compile(r"^(stderr )?(error|fatal)|singular matrix|timestep too small|no convergence|"
                    r"could not find a valid modelname|unknown subckt|simulation interrupted|"
-                   r"cannot create a new element", re.I)
+                   r"simulation\(s\) aborted|cannot create a new element", re.I)
+
+# Analyses whose vectors are read: each starts from "destroy all", so that no old vector can be read in its place
+ANALYSES = {"op", "ac", "dc", "tran", "noise", "tf", "pz", "sens"}
 
 # Generator vectors that ngspice's .noise writes beside each device's own total
 GENERATOR = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(1overf|thermal))$")
@@ -80,7 +83,16 @@ class Session:
         return 0
 
     def command(self, text, quiet=False):
-        """Run one command and raise on any line that voids its result; quiet keeps only those lines."""
+        """Run one command and raise on any line that voids its result; quiet keeps only those lines.
+
+        An analysis first destroys every plot, so that a vector that it fails to write cannot be read from an
+        earlier one."""
+        words = text.split()
+        if words and words[0].lower() in ANALYSES:
+            self._run("destroy all", False)
+        return self._run(text, quiet)
+
+    def _run(self, text, quiet):
         start = len(self.lines)
         if self.log:
             self.log.write(f"> {text}\n")

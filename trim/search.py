@@ -7,16 +7,32 @@ import numpy as np
 TARGET_DB = -3.01
 CUTOFF_HZ = 5.0e6
 REFERENCE_HZ = 1.0e5
-PEAKING_LIMIT_DB = 0.05
-# The compensation code that the cutoff is first set at: the code that parts trim to (design notes, Trim speed)
-START_COMP = 0
+# The compensation code that the cutoff is first set at and the compensation walk starts from
+START_COMP = 4
 CUT_BITS = 5
 COMP_CODES = range(8)
 CUT_MAX = (1 << CUT_BITS) - 1
+ORDER = 4
 
-# Frequencies that each step reads, as a tester would set its source
+# The compensation reading: the gain near biquad B's peak, where it moves about 2.9 dB per unit Q_B, against the
+# reference there, less the part of it that the cutoff code's residual explains. At 0.825 of the cutoff a fourth-order
+# Butterworth moves 6.15 dB per unit ln f0 and at the cutoff 17.4 dB, so the residual at 5 MHz weighs 6.15 / 17.4.
+COMP_READ_HZ = 0.825 * CUTOFF_HZ
+RESIDUAL_WEIGHT = 0.35
+# The reading's change a compensation code on the extracted core, -0.11 to -0.14 dB at every corner (model and
+# transistors), which places the second reading; the search takes the slope from its own readings after that
+NOMINAL_SLOPE_DB = -0.125
+MAX_READINGS = 5
+
+# Frequencies that each step reads, as a tester would set its source. The compensation sweep's 29 points fall on
+# 100 kHz, 4.125 MHz and 5 MHz.
 CUTOFF_POINTS = np.array([REFERENCE_HZ, CUTOFF_HZ])
-PEAKING_POINTS = np.linspace(REFERENCE_HZ, CUTOFF_HZ, 11)
+COMP_POINTS = np.linspace(REFERENCE_HZ, CUTOFF_HZ, 29)
+
+
+def butterworth_db(frequency, cutoff=CUTOFF_HZ, order=ORDER):
+    """Gain of the ideal Butterworth lowpass, 0 dB at DC."""
+    return -10 * np.log10(1 + (np.asarray(frequency, float) / cutoff) ** (2 * order))
 
 
 @dataclass
@@ -53,11 +69,44 @@ class Response:
         return float(max(magnitude.max(), self.gain_db(high)) - self.gain_db(low))
 
 
+class Reference:
+    """The response the trim aims at: the ideal Butterworth at 5.00 MHz times the input network's own response.
+
+    The input network (16 to 26 MHz) is a pole of its own ahead of the loops, so the biquads aim at their design Q
+    and the reference carries its droop."""
+
+    def __init__(self, input_response):
+        self.input = input_response
+
+    def db(self, frequency, reference=REFERENCE_HZ):
+        """Reference gain at a frequency relative to the reference frequency."""
+        return float(butterworth_db(frequency) - butterworth_db(reference)
+                     + self.input.gain_db(frequency) - self.input.gain_db(reference))
+
+    def deviation(self, response, frequency, reference=REFERENCE_HZ):
+        """Gain of a response less the reference, both relative to the reference frequency."""
+        return response.relative_db(frequency, reference) - self.db(frequency, reference)
+
+    def largest_deviation(self, response, low, high, points=200):
+        """Largest magnitude of the deviation on a log grid from low to high, normalised at low."""
+        grid = np.logspace(np.log10(low), np.log10(high), points)
+        return max(abs(self.deviation(response, frequency, low)) for frequency in grid)
+
+    def comp_reading(self, response):
+        """Gain at 0.825 of the cutoff against the reference, corrected by the cutoff code's residual at 5 MHz.
+
+        The residual is taken against the reference at 5 MHz, so that the input network's droop there, which the
+        cutoff trim puts into the loops' cutoff, is not read as Q."""
+        return self.deviation(response, COMP_READ_HZ) - RESIDUAL_WEIGHT * self.deviation(response, CUTOFF_HZ)
+
+
 @dataclass
 class Result:
     code_cutoff: int
     code_comp: int
     out_of_range: bool
+    comp_pinned: bool = False
+    simulated: int = 0
     steps: list = field(default_factory=list)
 
 
@@ -139,37 +188,55 @@ class Search:
         self._log("bracket", code, comp, low_gain, f"against {code + 1} at {high_gain:+.3f} dB, take {chosen}")
         return chosen, False
 
+    def reference(self):
+        """The reference response, from the part's input network at the compensation reading's frequencies."""
+        return Reference(self.part.input_response(COMP_POINTS))
+
     def compensation(self, cut):
-        """Keep the least compensation code whose peaking is within the limit.
+        """The compensation code nearest to where the reading crosses zero, and whether it lies beyond the range.
 
-        Peaking falls as the compensation rises, so the walk starts at the code the cutoff was set at: down while
-        the next lower code still passes, or up to the first code that passes. Each code then costs one response,
-        and a part that trims near the start code needs two or three."""
-        peaks = {}
+        The reading falls as the compensation rises (a longer Rd C takes more of the copies' excess phase and
+        lowers Q). From the start code the search steps along the line through its readings (the nominal slope
+        while it has one reading, then the last two): each step reads the code nearest to where that line crosses
+        zero, and the search stops when that code has been read. A part is pinned when the line crosses zero more
+        than half a code beyond either end of the range."""
+        # the first reading's sweep also gives the input network's response at the same frequencies
+        self.measure(cut, self.start_comp, COMP_POINTS)
+        reference = self.reference()
+        readings = {}
+        order = [self.start_comp]
+        readings[self.start_comp] = self.reference_reading(reference, cut, self.start_comp)
+        lowest, highest = min(COMP_CODES), max(COMP_CODES)
+        while True:
+            last = order[-1]
+            if len(order) == 1:
+                slope = NOMINAL_SLOPE_DB
+            else:
+                before = order[-2]
+                slope = (readings[last] - readings[before]) / (last - before)
+            if slope >= 0:
+                self._log("comp", cut, last, readings[last], "pinned: the reading does not fall with the code")
+                return last, True
+            crossing = last - readings[last] / slope
+            target = int(min(max(round(crossing), lowest), highest))
+            if target in readings or len(order) == MAX_READINGS:
+                break
+            readings[target] = self.reference_reading(reference, cut, target)
+            order.append(target)
+        pinned = not (lowest - 0.5 <= crossing <= highest + 0.5)
+        self._log("comp", cut, target, readings.get(target, readings[last]),
+                  f"crossing at code {crossing:.2f}" + (", pinned" if pinned else ""))
+        return target, pinned
 
-        def passes(comp):
-            peaks[comp] = self.measure(cut, comp, PEAKING_POINTS).peaking_db()
-            passing = peaks[comp] <= PEAKING_LIMIT_DB
-            self._log("peaking", cut, comp, peaks[comp], "ok" if passing else "high")
-            return passing
-
-        comp = self.start_comp
-        if passes(comp):
-            while comp > min(COMP_CODES) and passes(comp - 1):
-                comp -= 1
-            return comp, False
-        while comp < max(COMP_CODES):
-            comp += 1
-            if passes(comp):
-                return comp, False
-        best = min(peaks, key=peaks.get)
-        self._log("peaking", cut, best, peaks[best], "no code within the limit, least peaking taken")
-        return best, True
+    def reference_reading(self, reference, cut, comp):
+        value = reference.comp_reading(self.measure(cut, comp, COMP_POINTS))
+        self._log("reading", cut, comp, value, "high Q" if value > 0 else "low Q")
+        return value
 
     def run(self):
         cut, _ = self.cutoff(self.start_comp)
-        comp, comp_range = self.compensation(cut)
-        cut, last_range = self.recheck(comp, cut)
-        self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(last_range or comp_range)}, "
-                    f"{self.simulated} responses, {self.points} frequency points")
-        return Result(cut, comp, bool(last_range or comp_range), list(self.steps))
+        comp, pinned = self.compensation(cut)
+        cut, out_of_range = self.recheck(comp, cut)
+        self.report(f"trimmed: code_cutoff={cut} code_comp={comp} out_of_range={int(out_of_range)} "
+                    f"comp_pinned={int(pinned)}, {self.simulated} responses, {self.points} frequency points")
+        return Result(cut, comp, bool(out_of_range), bool(pinned), self.simulated, list(self.steps))

@@ -14,6 +14,8 @@ LEVELS = ["sapt_biquad_a.spice", "sapt_biquad_b.spice", "saptrimlowpass.spice"]
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 TRIM_VICM = 0.9
+# Outputs of the input network inside the macro, which drive Gin
+INPUT_NETWORK = ("xdut.inpf", "xdut.innf")
 
 
 def leaf_files():
@@ -110,12 +112,24 @@ class TransistorPart:
         return self._gain()
 
     def _gain(self):
+        """Gain of the last AC analysis to the outputs; the input network's own gain is kept beside it."""
         frequency = self.session.vector("frequency").real
-        gain = (self.session.vector("outp") - self.session.vector("outn")) / (
-            self.session.vector("srcp") - self.session.vector("srcn"))
-        if not np.all(np.isfinite(gain)):
+        source = self.session.vector("srcp") - self.session.vector("srcn")
+        gain = (self.session.vector("outp") - self.session.vector("outn")) / source
+        network = (self.session.vector(INPUT_NETWORK[0]) - self.session.vector(INPUT_NETWORK[1])) / source
+        if not np.all(np.isfinite(gain)) or not np.all(np.isfinite(network)):
             raise SimulationError("the AC response holds a value that is not finite")
+        self.input = Response(frequency, network)
         return Response(frequency, gain)
+
+    def input_response(self, frequencies):
+        """The input network's own gain, from the source to Gin's inputs, read in the last AC analysis when that
+        analysis swept these frequencies, or in one of its own. It does not depend on the codes."""
+        frequencies = np.asarray(frequencies, float)
+        held = getattr(self, "input", None)
+        if held is None or held.frequency.shape != frequencies.shape or not np.allclose(held.frequency, frequencies):
+            self.response(*self.codes, frequencies)
+        return self.input
 
     def response(self, cut, comp, frequencies):
         """Gain at the given frequencies, which must form one linear sweep."""

@@ -124,19 +124,24 @@ extraction. The Python targets install the packages in requirements.txt first.
 
 ## Trim procedure
 
-The tester trims once, at 1.80 V and 27 C, with the input common mode at 0.9 V. With the compensation code at 0 it
+The tester trims once, at 1.80 V and 27 C, with the input common mode at 0.9 V. With the compensation code at 4 it
 sets the cutoff bits from cut4 down, keeping each bit while the gain at 5.00 MHz relative to the gain at 100 kHz is
-above -3.01 dB, and then takes the nearer of the two codes that bracket -3.01 dB. Next it tries every compensation
-code and keeps the least compensation whose peaking (the largest gain from 100 kHz to 5 MHz over the gain at
-100 kHz) is at most 0.05 dB, stepping up from code 0 and stopping at the first code that passes. The plan started
-the cutoff search at compensation code 4. Every corner trims to code 0 on the schematic, so the search starts
-there and needs fewer operating points (design notes, CI over its time budget). Last it rechecks the
-cutoff at that compensation code, stepping from the code found to the two neighbours that bracket -3.01 dB. At either
-end of the range the code is clamped to 0 or 31 and the part is reported as out of range. Each step measures only
-the frequencies it reads: 100 kHz and 5.00 MHz for the cutoff, eleven points from 100 kHz to 5 MHz for the peaking.
+above -3.01 dB, and then takes the nearer of the two codes that bracket -3.01 dB. Next it reads the compensation:
+the gain at 4.125 MHz (0.825 of the cutoff, near biquad B's peak) relative to 100 kHz, less the reference response
+there, less 0.35 times the same deviation at 5.00 MHz, which takes out the cutoff code's residual. The reference is
+the ideal fourth-order Butterworth at 5.00 MHz times the input network's own response, which the same AC sweep reads
+at Gin's inputs, so the biquads aim at their design Q and the input pole is not cancelled by raising Q_B. The
+reading rises with Q and falls by about 0.12 dB a compensation code. The search reads the start code, then the code
+nearest to where the line through its readings crosses zero (the nominal slope until it has two readings), and
+stops when that code has already been read. A part whose line crosses zero more than half a code beyond either
+end of the range keeps the end code and prints comp_pinned = 1. Last it rechecks the cutoff at that compensation
+code, stepping from the code found to the two neighbours that bracket -3.01 dB. At either end of the range the
+cutoff code is clamped to 0 or 31 and the part is reported as out of range. Each step measures only the
+frequencies it reads: 100 kHz and 5.00 MHz for the cutoff, 29 points from 100 kHz to 5 MHz for the compensation.
 
 The search (trim/search.py) takes its measurements through one interface, a `response(cut, comp, frequencies)`
-method, so a model can serve it as well as the transistors. On the transistors it drives ngspice through its shared
+method and an `input_response(frequencies)` method for the input network, so a model can serve it as well as the
+transistors. On the transistors it drives ngspice through its shared
 library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 6 to 10
 AC analyses (6 at tt, at slow_cold and in every mismatch sample, 8 at fast_hot, in the trim bench's logs of
 the clean-clone run at commit 62b22fd), each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
