@@ -163,14 +163,23 @@ def tone_transient(part, point, tones, analysis):
     return time, (part.session.vector("outp") - part.session.vector("outn")).real
 
 
+# Tone transients: the filter settles within a few hundred nanoseconds of the tones' start, and each figure is read
+# over whole periods at the end of the record
+FUNCTION_WINDOW_S = 1e-6
+FUNCTION_SETTLE_S = 0.5e-6
+THD_PERIODS = 2
+THD_SETTLE_S = 2e-6
+
+
 def bench_function(point):
     part, _ = trimmed_part(point, "function")
     # set 200 mVpp differential for each tone
-    time, output = tone_transient(part, point, {1: (0.1, 1e6), 2: (0.1, 2e7)}, "tran 1n 2.5u 0 1n")
+    span = FUNCTION_SETTLE_S + FUNCTION_WINDOW_S
+    time, output = tone_transient(part, point, {1: (0.1, 1e6), 2: (0.1, 2e7)}, f"tran 1n {span:.9g} 0 1n")
     source = (part.session.vector("srcp2") - part.session.vector("srcn2")).real
     gains = {}
     for frequency in (1e6, 2e7):
-        periods = int(round(2e-6 * frequency))
+        periods = int(round(FUNCTION_WINDOW_S * frequency))
         out_amplitude, _ = tone(time, output, frequency, periods=periods)
         in_amplitude, _ = tone(time, source, frequency, periods=periods)
         gains[frequency] = 20 * np.log10(out_amplitude / in_amplitude)
@@ -192,13 +201,14 @@ def bench_thd(point):
     part, _ = trimmed_part(point, "thd")
     frequency = 5e5
     # set 400 mVpp differential at the output
-    time, output = tone_transient(part, point, {1: (0.2, frequency)}, "tran 5n 10u 0 5n")
-    amplitude, _ = tone(time, output, frequency, periods=4)
+    span = THD_SETTLE_S + THD_PERIODS / frequency
+    time, output = tone_transient(part, point, {1: (0.2, frequency)}, f"tran 5n {span:.9g} 0 5n")
+    amplitude, _ = tone(time, output, frequency, periods=THD_PERIODS)
     say(f"output {2 * amplitude * 1e3:.1f} mVpp differential")
-    window = time >= time[-1] - 4 / frequency
+    window = time >= time[-1] - THD_PERIODS / frequency
     tails = [gin_node(part, f"s{side}") - gin_node(part, f"t{side}") for side in "pn"]
     say(f"gin_tail_vds_min_v = {min(tail[window].min() for tail in tails):.4f}")
-    say(f"thd_db = {thd_db(time, output, frequency, periods=4):.3f}")
+    say(f"thd_db = {thd_db(time, output, frequency, periods=THD_PERIODS):.3f}")
 
 
 def block_of(name):

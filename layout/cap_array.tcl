@@ -5,11 +5,11 @@ set unit_side 7.56
 set base_units 19
 set damped_base_units 16
 set switch_width 0.5
-set switch_length 2.29
+set switch_length 1.83
 set n4_base_units 14
-set n4_switch_length 2.55
+set n4_switch_length 2.04
 set n4_part_side 6.5
-set n4_part_switch_length 3.41
+set n4_part_switch_length 2.73
 
 # Set the tile geometry
 # Plates of neighbouring tiles stay 1.2 um apart, because capm.11 wants 1.34 um from a MIM to any

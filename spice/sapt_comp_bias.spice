@@ -49,10 +49,10 @@ XMrep2 x vg vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.45 nf=1 ad=0.145 as=0.145 
 XMrep3 x vg vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.45 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tap string, binary segments shorted while their pin is low
-XRbase mid0 vss vss sky130_fd_pr__res_high_po w=1 l=40.0 $ puts the extracted corners at compensation codes 2 to 6, tt at 4
-XRseg0 mid1 mid0 vss sky130_fd_pr__res_high_po w=1 l=8.73
-XRseg1 mid2 mid1 vss sky130_fd_pr__res_high_po w=1 l=18.81
-XRseg2 r mid2 vss sky130_fd_pr__res_high_po w=1 l=38.96
+XRbase mid0 vss vss sky130_fd_pr__res_high_po w=1 l=54.0 $ puts the extracted corners at compensation codes 2 to 6, tt at 4
+XRseg0 mid1 mid0 vss sky130_fd_pr__res_high_po w=1 l=10.91
+XRseg1 mid2 mid1 vss sky130_fd_pr__res_high_po w=1 l=23.51
+XRseg2 r mid2 vss sky130_fd_pr__res_high_po w=1 l=48.7
 XMshort0 mid1 c0b mid0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 60 ohm, 3 % of a step
 XMshort1 mid2 c1b mid1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMshort2 r c2b mid2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

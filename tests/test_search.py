@@ -201,3 +201,11 @@ def test_a_garbled_response_fails_the_trim():
 
     with pytest.raises(ValueError):
         run(Garbled(15.0))
+
+
+@pytest.mark.parametrize("true_cut", [0.4, 3.0, 9.7, 16.0, 22.3, 29.5, 31.0])
+def test_the_cutoff_estimate_needs_few_responses(true_cut):
+    """Near the target the gain moves about 0.43 dB a code, so two estimates land next to the bracket."""
+    search = Search(SyntheticPart(true_cut, input_hz=2e7), report=lambda line: None)
+    search.cutoff(4)
+    assert search.simulated <= 6

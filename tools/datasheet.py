@@ -16,8 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim.search import (COMP_CODES, COMP_READ_HZ, CUT_MAX, CUTOFF_HZ, REFERENCE_HZ, RESIDUAL_WEIGHT,  # noqa: E402
-                         START_COMP, TARGET_DB)
+from trim.search import (COMP_CODES, COMP_READ_HZ, CUT_ESTIMATES, CUT_MAX, CUTOFF_HZ, NOMINAL_CUT_SLOPE_DB,  # noqa: E402
+                         NOMINAL_SLOPE_DB, REFERENCE_HZ, RESIDUAL_WEIGHT, START_COMP, TARGET_DB)
 
 CONFIG = Path("signoff/saptrimlowpass.toml")
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
@@ -322,16 +322,18 @@ def trim_steps():
     cutoff = f"{CUTOFF_HZ / 1e6:.2f} MHz"
     read = f"{COMP_READ_HZ / 1e6:.3f} MHz"
     return [
-        f"#. With the compensation pins at code {START_COMP}, set the cutoff bits from cut4 down to cut0. Keep each "
-        f"bit while the gain at {cutoff} relative to the gain at {reference} stays above {TARGET_DB} dB, then take "
-        f"the nearer of the two codes that bracket {TARGET_DB} dB.",
+        f"#. With the compensation pins at code {START_COMP}, read the gain at {cutoff} relative to the gain at "
+        f"{reference} at cutoff code {(CUT_MAX + 1) // 2}. Read next at the code where the line through the readings "
+        f"reaches {TARGET_DB} dB, with a slope of {NOMINAL_CUT_SLOPE_DB} dB a code until there are two readings, "
+        f"at most {CUT_ESTIMATES} times. From there, step to the two neighbouring codes that bracket "
+        f"{TARGET_DB} dB and take the nearer one.",
         f"#. Read the compensation: the gain at {read} relative to {reference}, less the reference response there "
         f"(the ideal fourth-order Butterworth at {cutoff} times the input network's own response), less "
-        f"{RESIDUAL_WEIGHT} times the same deviation at {cutoff}. Start at code {START_COMP} and step the way the "
-        f"reading points (up while it is positive, down while it is negative) until its sign changes, then take "
-        f"the code of the two with the smaller reading. At code {min(COMP_CODES)} or {max(COMP_CODES)} without a "
-        f"change of sign, extend the line through the last two readings; if it crosses zero more than half a code "
-        f"beyond the end, the part is reported as comp_pinned.",
+        f"{RESIDUAL_WEIGHT} times the same deviation at {cutoff}. Read it at code {START_COMP}, then at the code "
+        f"where the line through the readings crosses zero, with a slope of {NOMINAL_SLOPE_DB} dB a code until "
+        f"there are two readings. Stop when that code has already been read, and keep it. If the line crosses zero "
+        f"more than half a code beyond code {min(COMP_CODES)} or {max(COMP_CODES)}, keep the end code and report "
+        f"the part as comp_pinned.",
         f"#. Check the cutoff again at that compensation code. Step from the code found to the two neighbours that "
         f"bracket {TARGET_DB} dB and take the nearer one.",
     ]

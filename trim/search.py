@@ -24,6 +24,11 @@ RESIDUAL_WEIGHT = 0.35
 NOMINAL_SLOPE_DB = -0.125
 MAX_READINGS = 5
 
+# The gain at 5 MHz falls by about 0.43 dB a cutoff code near the target (17.4 dB per unit ln f and a 2.5 % step),
+# which places the cutoff search's second reading
+NOMINAL_CUT_SLOPE_DB = -0.43
+CUT_ESTIMATES = 3
+
 # Frequencies that each step reads, as a tester would set its source. The compensation sweep's 29 points fall on
 # 100 kHz, 4.125 MHz and 5 MHz.
 CUTOFF_POINTS = np.array([REFERENCE_HZ, CUTOFF_HZ])
@@ -149,16 +154,30 @@ class Search:
         self.report(f"{phase:<11} cut={cut:2d} comp={comp} {value:+8.3f} dB  {decision}")
 
     def cutoff(self, comp):
-        """Set the cutoff bits from the MSB down, then take the nearer code of the bracket."""
-        code = 0
-        for bit in reversed(range(CUT_BITS)):
-            trial = code | (1 << bit)
-            gain = self.measure(trial, comp).relative_db()
-            keep = gain > TARGET_DB
-            self._log("cutoff", trial, comp, gain, "keep" if keep else "clear")
-            if keep:
-                code = trial
-        return self._bracket(code, comp)
+        """Estimate the code from the middle of the range along the line through the readings, then walk to the
+        two codes that bracket the target and take the nearer.
+
+        The first step takes the nominal slope, each later one the line through the last two readings, and the
+        estimate stops when it names a code already read or after CUT_ESTIMATES readings."""
+        readings = {}
+        order = []
+        code = (CUT_MAX + 1) // 2
+        while True:
+            readings[code] = self.measure(code, comp).relative_db()
+            order.append(code)
+            slope = NOMINAL_CUT_SLOPE_DB
+            if len(order) > 1:
+                before = order[-2]
+                measured = (readings[code] - readings[before]) / (code - before)
+                if measured < 0:
+                    slope = measured
+            estimate = code + (TARGET_DB - readings[code]) / slope
+            following = int(min(max(round(estimate), 0), CUT_MAX))
+            self._log("cutoff", code, comp, readings[code], f"estimate {estimate:.2f}")
+            if following in readings or len(order) == CUT_ESTIMATES:
+                break
+            code = following
+        return self.recheck(comp, following)
 
     def recheck(self, comp, start):
         """Walk from a known code to the first pair of neighbours that brackets the target at this compensation.

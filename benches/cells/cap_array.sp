@@ -1,11 +1,12 @@
 Capacitor array capacitance and branch tau at mid code
 .include $ROOT/spice/sapt_comp_bias.spice
 
-* compensation bias at code 4 drives vp as in the macro
+* compensation bias at code 7 drives vp as in the macro
+* Code 7 of the re-centred tap string gives the branch tau that code 4 gave before the range was re-centred.
 vsup vdd 0 {vdd}
 iref vdd ib 5u
-vc0 c0 0 0
-vc1 c1 0 0
+vc0 c0 vdd 0
+vc1 c1 vdd 0
 vc2 c2 vdd 0
 xbias vdd 0 ib c0 c1 c2 vp sapt_comp_bias
 

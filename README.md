@@ -125,8 +125,9 @@ extraction. The Python targets install the packages in requirements.txt first.
 ## Trim procedure
 
 The tester trims once, at 1.80 V and 27 C, with the input common mode at 0.9 V. With the compensation code at 4 it
-sets the cutoff bits from cut4 down, keeping each bit while the gain at 5.00 MHz relative to the gain at 100 kHz is
-above -3.01 dB, and then takes the nearer of the two codes that bracket -3.01 dB. Next it reads the compensation:
+reads the gain at 5.00 MHz relative to the gain at 100 kHz at cutoff code 16, then at the code where the line
+through its readings reaches -3.01 dB (a nominal 0.43 dB a code until it has two readings, at most three
+estimates), and from there steps to the two neighbouring codes that bracket -3.01 dB and takes the nearer one. Next it reads the compensation:
 the gain at 4.125 MHz (0.825 of the cutoff, near biquad B's peak) relative to 100 kHz, less the reference response
 there, less 0.35 times the same deviation at 5.00 MHz, which takes out the cutoff code's residual. The reference is
 the ideal fourth-order Butterworth at 5.00 MHz times the input network's own response, which the same AC sweep reads
