@@ -37,9 +37,14 @@ OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/sapt_biquad_a.gds
+layout: build/netlist/extracted.stamp
+
+# the extraction and the reduced netlists are redone only when a drawing or the reduction changes
+build/netlist/extracted.stamp: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/sapt_biquad_a.gds \
+  tools/extracted_netlist.py signoff/saptrimlowpass_core.toml
 	signoff extract signoff/saptrimlowpass_core.toml
 	$(PYTHON) tools/extracted_netlist.py $(LAYOUT_CELLS)
+	touch $@
 
 $(ARRAY_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cap_array.tcl
 	mkdir -p build/layout

@@ -121,9 +121,9 @@ def bench_trim(point):
         return
 
     # cutoff at each supply, 27 C
-    cutoffs = {}
+    cutoffs, responses = {}, {}
     for vdd in TRIM_SUPPLIES:
-        response, cutoffs[vdd] = read_response(part, vdd, TRIM_TEMP, point.vicm)
+        response, cutoffs[vdd] = responses[vdd] = read_response(part, vdd, TRIM_TEMP, point.vicm)
         say(f"{vdd:.2f} V, 27 C: cutoff {cutoffs[vdd] / 1e6:.4f} MHz")
         say(f"cutoff_error_pct = {100 * (cutoffs[vdd] / CUTOFF_HZ - 1):.3f}")
         if abs(vdd - TRIM_VDD) < 1e-6 and abs(point.vicm - TRIM_VICM) < 1e-6:
@@ -134,7 +134,12 @@ def bench_trim(point):
     if cutoff_27 is None:
         cutoff_27 = read_response(part, point.vdd, TRIM_TEMP, point.vicm)[1]
     for temp in TRIM_TEMPERATURES:
-        response, cutoff = read_response(part, point.vdd, temp, point.vicm)
+        # the corner's supply at 27 C was read with the supplies
+        held = next((read for vdd, read in responses.items() if abs(vdd - point.vdd) < 1e-6), None)
+        if abs(temp - TRIM_TEMP) < 1e-6 and held:
+            response, cutoff = held
+        else:
+            response, cutoff = read_response(part, point.vdd, temp, point.vicm)
         reference = response.gain_db(1e4)
         say(f"{point.vdd:.2f} V, {temp:g} C: cutoff {cutoff / 1e6:.4f} MHz")
         say(f"drift_pct = {100 * (cutoff / cutoff_27 - 1):.3f}")

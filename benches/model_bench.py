@@ -55,11 +55,10 @@ def run(point):
     say(f"c4_c3 = {model.c4_c3(cut):.5f}")
 
     # transistors at the model's codes, one full sweep for both cutoffs; then at the top compensation code and at
-    # the ends of the cutoff codes that a trim may take (AGREEMENT_CODES), away from the point where the model's
+    # the ends of the cutoff codes that a trim may take (AGREEMENT_CODES), away from the code where the model's
     # fixed node capacitance was taken from the same macro
-    for label, (at_cut, at_comp) in [("trimmed", (cut, comp)), ("top compensation", (cut, 7)),
-                                     ("lowest cutoff", (AGREEMENT_CODES[0], comp)),
-                                     ("highest cutoff", (AGREEMENT_CODES[1], comp))]:
+    for label, (at_cut, at_comp) in [("trimmed", (cut, comp)), ("lowest cutoff", (AGREEMENT_CODES[0], comp)),
+                                     ("highest cutoff", (AGREEMENT_CODES[1], comp)), ("top compensation", (cut, 7))]:
         say(f"transistor AC at cutoff code {at_cut}, compensation code {at_comp} ({label})")
         part.set_codes(at_cut, at_comp)
         agreement(part, model, at_cut, at_comp)

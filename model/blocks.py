@@ -9,6 +9,7 @@ from benches.netlist_text import flatten, reach, read_subcircuits
 from model.filter import ADC_CAPACITANCE, ADC_RESISTANCE, ARRAY_OF_NODE, COMP_CODES, COPIES, NODES, Array, Copy, \
     Filter, Node, Parameters, Transconductor
 from trim.ngspice_shared import GENERATOR, SimulationError
+from trim.search import START_COMP
 from trim.transistor import ROOT, TransistorPart, leaf_files
 from trim.wire_loads import extracted_cells, parse_subcircuits, wire_load_lines
 
@@ -28,6 +29,9 @@ FIT_BAND = (1e6, 2e7)
 ARRAY_HZ = 5e6
 LEVEL_CODES = (0, 31)
 LEVEL_HZ = (1e4, 5e6)
+# The macro's own node capacitance is taken at one mid code, so that the agreement at cutoff codes 2 and 29 tests
+# the arrays' steps away from where the fixed part was fitted
+LEVEL_RUN_CODE = 16
 
 
 def cell_lines(netlist):
@@ -373,20 +377,20 @@ class BlockRuns:
             self.note(f"{kind}_step_ff", step_c * 1e15, "fF")
         return result
 
-    def level(self, part, transconductors, arrays, comp=0):
+    def level(self, part, transconductors, arrays, comp=START_COMP):
         """Admittance of each node pair inside the macro, with the other pairs held by their own admittance.
 
         Injecting a differential current into each pair in turn gives the impedance matrix of the four pairs, whose
         inverse is the admittance matrix. Its diagonal less the array, the damping copy and the ADC load is the
         fixed capacitance and conductance of the node: device, wiring and every capacitor that no switch reaches.
         """
-        self.report("level run: node admittance inside the macro at two cutoff codes")
+        self.report(f"level run: node admittance inside the macro at cutoff code {LEVEL_RUN_CODE}")
         part.command("alter @vinp[acmag]=0")
         part.command("alter @vinn[acmag]=0")
         fixed = {node: [] for node in NODES}
         conductance = {node: [] for node in NODES}
         shell = Parameters(transconductors, arrays, {node: Node(1e-12, 0.0) for node in NODES}, 1.0, 1e-9)
-        for cut in LEVEL_CODES:
+        for cut in (LEVEL_RUN_CODE,):
             part.set_codes(cut, comp)
             columns = []
             for node in NODES:
@@ -412,7 +416,6 @@ class BlockRuns:
         for node in NODES:
             nodes[node] = Node(float(np.mean(fixed[node])), float(np.mean(conductance[node])))
             self.note(f"{node}_fixed_pf", nodes[node].fixed_c * 1e12, "pF")
-            self.note(f"{node}_fixed_spread_ff", (fixed[node][1] - fixed[node][0]) * 1e15, "fF")
             self.note(f"{node}_conductance_ns", nodes[node].conductance * 1e9, "nS")
         return nodes
 
