@@ -75,15 +75,17 @@ The table below comes from the sign-off run "clean-clone .ci/run at commit 62b22
 
 ### Drawn cells in the sign-off
 
-In the clean-clone run of `.ci/run` at commit 62b22fd, with the drawn cells from their reduced extraction, the trim
-at 1.80 V and 27 C takes cutoff and compensation codes 13 and 0 at tt, 3 and 0 at slow_cold and 28 and 1 at
-fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.51 %, 3.35 % and 1.85 %. The 3.35 % at
+In the clean-clone run of `.ci/run` at commit c8fc1ef, with the drawn cells from their reduced extraction, the trim
+at 1.80 V and 27 C takes cutoff and compensation codes 12 and 4 at tt, 4 and 2 at slow_cold and 26 and 6 at
+fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.58 %, 3.12 % and 1.91 %. The 3.12 % at
 slow_cold is over the 2.7 % of review finding C1 (pending c1_step). The 20 mismatch samples trim to cutoff codes 12
-to 14, all at compensation code 0. The four crossings trim to cutoff codes 3 to 28 and compensation codes 0 and 1
-(design notes, Crossings on the drawn cells, from `make crossings` with the sources of commit 9928c0b). The
-compensation sits at its lowest code at tt and slow_cold, so the range has no room below at those corners. The
-whole of that CI run took 186.4 CPU minutes and 29 minutes on 8 cores; the design notes give each bench's share
-(CI time on the drawn cells).
+and 13 and compensation codes 3 and 4, none pinned. The crossings trim at 1.80 V and 27 C like the corner of the
+same process and passives; ss with low passives takes codes 25 and 6 and ff with high passives 4 and 3 (design
+notes, Compensation trim on the drawn core). No corner, crossing or sample trims at an end of either range. The
+datasheet lists each corner's codes, cutoff step, shape deviation and input network droop.
+
+That CI run took 211.0 CPU minutes and 31 minutes on 8 cores, over the budget of 200 and 30. The design notes give
+each bench's share and why (CI time with the new trim).
 
 The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
 the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
@@ -120,7 +122,9 @@ make test     # the tests (pytest); .ci/run calls this
 `make trim CORNER=slow_cold` trims at another corner. `make trim MODEL=1` runs the same procedure on the Python
 model instead, in a few seconds (see Model). `make trim` runs the schematic of every cell, and
 `python3 benches/filter_bench.py trim --extracted --corner tt` runs the trim bench with the drawn cells from their
-extraction. The Python targets install the packages in requirements.txt first.
+extraction. The compensation range is centred for the drawn cells, so the schematic trims to the low
+compensation codes and can report comp_pinned at slow_cold (design notes, The schematic's own trim). The Python
+targets install the packages in requirements.txt first.
 
 ## Trim procedure
 
@@ -143,9 +147,9 @@ frequencies it reads: 100 kHz and 5.00 MHz for the cutoff, 29 points from 100 kH
 The search (trim/search.py) takes its measurements through one interface, a `response(cut, comp, frequencies)`
 method and an `input_response(frequencies)` method for the input network, so a model can serve it as well as the
 transistors. On the transistors it drives ngspice through its shared
-library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 6 to 10
-AC analyses (6 at tt, at slow_cold and in every mismatch sample, 8 at fast_hot, in the trim bench's logs of
-the clean-clone run at commit 62b22fd), each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
+library (trim/ngspice_shared.py, ctypes) and changes the pin sources inside one loaded session. A trim takes 4 to 9
+AC analyses (4 at tt and in 12 of the 20 mismatch samples, 6 in the other 8, 8 at slow_cold and 9 at fast_hot, in the
+trim bench's logs of the clean-clone run at commit c8fc1ef), each dominated by its operating point. InSpice, the maintained Python wrapper of ngspice, was not used: its releases on PyPI
 use Python 3.12 syntax and do not import on Python 3.11.
 
 ## Sign-off
@@ -214,16 +218,19 @@ integrated noise with the output pair's kT/C beside it.
 
 | Corner | Codes (model) | Agreement | Q_A | Q_B | C4/C3 | Model noise | kT/C of n4 |
 |---|---|---|---|---|---|---|---|
-| tt | 13, 0 | -0.45 % | 0.5449 | 1.2925 | 1.0117 | 233.8 uV | 39.5 uV |
-| slow_cold | 4, 0 | -0.75 % | 0.5427 | 1.2939 | 1.0095 | 196.4 uV | 37.2 uV |
-| fast_hot | 25, 2 | -0.01 % | 0.5463 | 1.2914 | 1.0133 | 238.1 uV | 40.5 uV |
+| tt | 12, 4 | -0.42 % | 0.5436 | 1.2909 | 0.9886 | 233.0 uV | 39.9 uV |
+| slow_cold | 5, 1 | -0.56 % | 0.5444 | 1.3273 | 0.9806 | 203.8 uV | 36.7 uV |
+| fast_hot | 24, 7 | -0.32 % | 0.5448 | 1.3103 | 0.9968 | 235.6 uV | 40.8 uV |
 
-The table comes from the bench model in the clean-clone run of `.ci/run` at commit 62b22fd: the model is fitted to
+The table comes from the bench model in the clean-clone run of `.ci/run` at commit c8fc1ef: the model is fitted to
 block runs of the same netlist that it is compared with, the ten drawn cells from their reduced extraction and the
-other blocks from their schematics. The noise bench of the same run gives 234.3 uV at tt for the transistors
-trimmed to the same codes. At fast_hot the transistors trim to codes 28 and 1, the model to 25 and 2. With the
+other blocks from their schematics. Q_A and Q_B come from the model's poles at its trimmed codes. The agreement is
+the one at the trimmed codes; the bench also prints it at cutoff codes 2 and 29 and at compensation code 7 (-0.24 to
+-1.28 % over the three corners). The model trims at each corner's own supply and temperature, so at fast_hot
+(1.98 V, 85 C) it takes compensation code 7 and reports itself pinned, where the tester's trim at 1.80 V and 27 C
+takes 6. The noise bench of the same run gives 233.4 uV at tt for the transistors trimmed to the same codes. With the
 planted fault damping_copy_23_legs (one leg a side short in A1's damping copy, drawn and extracted) the same bench
-reads Q_A 0.566 to 0.570, outside its row.
+reads Q_A 0.565 to 0.570, outside its row.
 
 ## Layout
 
