@@ -41,6 +41,8 @@ class TransistorPart:
     def __init__(self, header, netlist=None, log_path=None, levels=None, wire_loads=None, klu=True, session=None,
                  extra="", conditions=None, codes=None, starts=None):
         self.session = session or Session(log_path)
+        # the input network's own response from the last AC analysis
+        self.input = None
         # ngspice's HSPICE mode expands the kit's binned devices about five times faster than its default mode.
         # The two modes bin a device with nf > 1 differently, so every schematic device is one finger (nf = 1,
         # copies by m), and both modes then give the same operating point and response (design notes, Bench speed).
@@ -126,7 +128,7 @@ class TransistorPart:
         """The input network's own gain, from the source to Gin's inputs, read in the last AC analysis when that
         analysis swept these frequencies, or in one of its own. It does not depend on the codes."""
         frequencies = np.asarray(frequencies, float)
-        held = getattr(self, "input", None)
+        held = self.input
         if held is None or held.frequency.shape != frequencies.shape or not np.allclose(held.frequency, frequencies):
             self.response(*self.codes, frequencies)
         return self.input
