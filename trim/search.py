@@ -106,6 +106,44 @@ class Reference:
 
 
 @dataclass
+class Walk:
+    """Where a secant walk stopped: the code that it names, the line's crossing, and whether the readings rose."""
+
+    code: int
+    crossing: float
+    readings: dict
+    rising: bool = False
+
+
+def secant_walk(read, start, target, nominal_slope, limit, lowest, highest, stop_when_rising, log=None):
+    """Read codes along the line through the readings until it names a code already read, or after limit readings.
+
+    The first step takes the nominal slope, each later one the line through the last two readings. The readings
+    should fall as the code rises; where the last two do not, the walk either keeps the nominal slope or, with
+    stop_when_rising, stops at the last code read. log(code, reading, crossing) sees each step."""
+    readings = {start: read(start)}
+    order = [start]
+    while True:
+        last = order[-1]
+        slope = nominal_slope
+        if len(order) > 1:
+            before = order[-2]
+            measured = (readings[last] - readings[before]) / (last - before)
+            if measured < 0:
+                slope = measured
+            elif stop_when_rising:
+                return Walk(last, float("nan"), readings, rising=True)
+        crossing = last + (target - readings[last]) / slope
+        following = int(min(max(round(crossing), lowest), highest))
+        if log:
+            log(last, readings[last], crossing)
+        if following in readings or len(order) == limit:
+            return Walk(following, crossing, readings)
+        readings[following] = read(following)
+        order.append(following)
+
+
+@dataclass
 class Result:
     code_cutoff: int
     code_comp: int
@@ -157,27 +195,13 @@ class Search:
         """Estimate the code from the middle of the range along the line through the readings, then walk to the
         two codes that bracket the target and take the nearer.
 
-        The first step takes the nominal slope, each later one the line through the last two readings, and the
-        estimate stops when it names a code already read or after CUT_ESTIMATES readings."""
-        readings = {}
-        order = []
-        code = (CUT_MAX + 1) // 2
-        while True:
-            readings[code] = self.measure(code, comp).relative_db()
-            order.append(code)
-            slope = NOMINAL_CUT_SLOPE_DB
-            if len(order) > 1:
-                before = order[-2]
-                measured = (readings[code] - readings[before]) / (code - before)
-                if measured < 0:
-                    slope = measured
-            estimate = code + (TARGET_DB - readings[code]) / slope
-            following = int(min(max(round(estimate), 0), CUT_MAX))
-            self._log("cutoff", code, comp, readings[code], f"estimate {estimate:.2f}")
-            if following in readings or len(order) == CUT_ESTIMATES:
-                break
-            code = following
-        return self.recheck(comp, following)
+        The estimate is a secant walk (the nominal slope first, kept where two readings do not fall) that stops
+        when it names a code already read or after CUT_ESTIMATES readings."""
+        walk = secant_walk(lambda code: self.measure(code, comp).relative_db(), (CUT_MAX + 1) // 2, TARGET_DB,
+                           NOMINAL_CUT_SLOPE_DB, CUT_ESTIMATES, 0, CUT_MAX, stop_when_rising=False,
+                           log=lambda code, value, estimate: self._log("cutoff", code, comp, value,
+                                                                       f"estimate {estimate:.2f}"))
+        return self.recheck(comp, walk.code)
 
     def recheck(self, comp, start):
         """Walk from a known code to the first pair of neighbours that brackets the target at this compensation.
@@ -222,30 +246,18 @@ class Search:
         # the first reading's sweep also gives the input network's response at the same frequencies
         self.measure(cut, self.start_comp, COMP_POINTS)
         reference = self.reference()
-        readings = {}
-        order = [self.start_comp]
-        readings[self.start_comp] = self.reference_reading(reference, cut, self.start_comp)
         lowest, highest = min(COMP_CODES), max(COMP_CODES)
-        while True:
-            last = order[-1]
-            if len(order) == 1:
-                slope = NOMINAL_SLOPE_DB
-            else:
-                before = order[-2]
-                slope = (readings[last] - readings[before]) / (last - before)
-            if slope >= 0:
-                self._log("comp", cut, last, readings[last], "pinned: the reading does not fall with the code")
-                return last, True
-            crossing = last - readings[last] / slope
-            target = int(min(max(round(crossing), lowest), highest))
-            if target in readings or len(order) == MAX_READINGS:
-                break
-            readings[target] = self.reference_reading(reference, cut, target)
-            order.append(target)
-        pinned = not (lowest - 0.5 <= crossing <= highest + 0.5)
-        self._log("comp", cut, target, readings.get(target, readings[last]),
-                  f"crossing at code {crossing:.2f}" + (", pinned" if pinned else ""))
-        return target, pinned
+        walk = secant_walk(lambda code: self.reference_reading(reference, cut, code), self.start_comp, 0.0,
+                           NOMINAL_SLOPE_DB, MAX_READINGS, lowest, highest, stop_when_rising=True)
+        if walk.rising:
+            self._log("comp", cut, walk.code, walk.readings[walk.code],
+                      "pinned: the reading does not fall with the code")
+            return walk.code, True
+        pinned = not (lowest - 0.5 <= walk.crossing <= highest + 0.5)
+        last = list(walk.readings)[-1]
+        self._log("comp", cut, walk.code, walk.readings.get(walk.code, walk.readings[last]),
+                  f"crossing at code {walk.crossing:.2f}" + (", pinned" if pinned else ""))
+        return walk.code, pinned
 
     def reference_reading(self, reference, cut, comp):
         value = reference.comp_reading(self.measure(cut, comp, COMP_POINTS))

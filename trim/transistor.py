@@ -60,23 +60,35 @@ class TransistorPart:
             self.reload_from_operating_point()
 
     def reload_from_operating_point(self):
-        """Solve the operating point at the present pins and conditions, then reload with every node set to it.
+        """Solve the operating point at the present pins and conditions, then reload with the named nodes set to it.
 
-        Without a start, each operating point needs gmin stepping (about 2200 iterations, 10 s on the schematic);
-        from a start at the same compensation code the Newton iteration converges directly (about 4 s) after a
-        cutoff code change. A nodeset only starts the iteration: the solution is the same within ngspice's
-        tolerances. A start from another compensation code slows the iteration (about 20 s), and leaving the
-        moved nodes without a start is slower still, so the search reloads when it stays at a new code.
+        Without a start, each operating point needs gmin stepping (about 2100 iterations, 10 s on the extracted
+        macro). From a start at the same compensation code the Newton iteration converges directly after a cutoff
+        code change (about 20 iterations, 1.5 s on the extracted macro). A nodeset only starts the iteration: the
+        solution is the same within ngspice's tolerances. A start from another compensation code may fall back to
+        gmin stepping (4 to 2 at tt: 2100 iterations, 13 s), as does a move to another supply or temperature, so the
+        search reloads when it stays at a new code.
         """
         starts = self.operating_point()
         self.command("remcirc")
         self.load(starts)
 
     def operating_point(self):
-        """Solve the operating point at the present pins and conditions, as nodesets on the macro's nodes."""
+        """Solve the operating point at the present pins and conditions, as nodesets on the macro's named nodes.
+
+        In each iteration that holds the nodesets, ngspice's CKTload looks up the matrix row of every nodeset node
+        against every node of the circuit (ZeroNoncurRow), so their cost grows with their count times the circuit's
+        size: on the extracted macro (11532 equations) the 2734 nodes of the macro took about 1.1 s an iteration,
+        10 s an operating point in 9 iterations. The nodes that the schematic or a drawn label names hold the state (bias, common modes, tap
+        string, array bottom plates); the nets that Magic names by position (net_...) and the kit resistors' inner
+        body nodes (.rb) follow from them within a few iterations. On the extracted macro at tt the 178 named
+        nodes converge in 17 iterations and 1.5 s to the same solution (largest node difference 3.5e-11 V), see the
+        design notes (Bench speed).
+        """
         self.command("destroy all")
         self.command("op")
-        nodes = [name for name in self.session.names() if name.startswith("xdut.") and "#" not in name]
+        nodes = [name for name in self.session.names() if name.startswith("xdut.") and "#" not in name
+                 and not name.endswith(".rb") and ".net_" not in name]
         if not nodes:
             raise SimulationError("the operating point holds no node of the macro")
         return "\n".join(f".nodeset v({name})={self.session.vector(name)[0].real:.9g}" for name in nodes)
