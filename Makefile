@@ -35,12 +35,13 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_CELLS = sapt_cap_array sapt_cap_array_damped sapt_cap_array_n4
 OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
-LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
+LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) sapt_input_rc
+BIQUADS = sapt_biquad_a sapt_biquad_b
 
 layout: build/netlist/extracted.stamp
 
 # the extraction and the reduced netlists are redone only when a drawing or the reduction changes
-build/netlist/extracted.stamp: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/sapt_biquad_a.gds \
+build/netlist/extracted.stamp: $(LAYOUT_CELLS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.gds) \
   tools/extracted_netlist.py signoff/saptrimlowpass_core.toml
 	signoff extract signoff/saptrimlowpass_core.toml
 	$(PYTHON) tools/extracted_netlist.py $(LAYOUT_CELLS)
@@ -58,8 +59,12 @@ $(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
 
-build/layout/sapt_biquad_a.gds: layout/biquad_a.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
-	cd build/layout && CELL=sapt_biquad_a magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad_a.tcl </dev/null
+build/layout/sapt_input_rc.gds: layout/input_rc.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/input_rc.tcl </dev/null
+
+$(BIQUADS:%=build/layout/%.gds): build/layout/%.gds: layout/biquad.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad.tcl </dev/null
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v limits); do signoff run $$config || exit 1; done

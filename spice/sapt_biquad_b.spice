@@ -14,10 +14,4 @@ xc3p n3p vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
 xc3n n3n vss vp b0 b1 b2 b3 b4 sapt_cap_array_damped
 xc4p n4p vss vp b0 b1 b2 b3 b4 sapt_cap_array_n4
 xc4n n4n vss vp b0 b1 b2 b3 b4 sapt_cap_array_n4
-
-* wire loads
-cw3p n3p vss 30f
-cw3n n3n vss 30f
-cw4p n4p vss 30f
-cw4n n4n vss 30f
 .ends sapt_biquad_b

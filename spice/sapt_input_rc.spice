@@ -6,9 +6,4 @@ XRN inn outn vss sky130_fd_pr__res_high_po w=1.41 l=7.8
 * cross-coupled so each side carries one bottom plate
 XCA outp outn sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 $ 1 pF, with XCB 2 pF across: pole near 20 MHz
 XCB outn outp sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
-
-* wire loads
-* met3 bottom plate to substrate
-Cwbp outn vss 7f
-Cwbn outp vss 7f
 .ends sapt_input_rc

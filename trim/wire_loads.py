@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "wire_loads.spice"
 EXTRACTED = ROOT / "build" / "extracted"
 # Drawn levels whose wiring between cells comes from their own extraction
-LEVELS = ("sapt_biquad_a",)
+LEVELS = ("sapt_biquad_a", "sapt_biquad_b")
 RAILS = {"vdd", "vss"}
 
 # Estimated wire loads inside the drawn families, by subcircuit
@@ -23,6 +23,7 @@ WIRE_LOADS = {
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],
     "sapt_cmfb_sense": [("vg", lambda params: 90e-15), ("vc", lambda params: 30e-15)],
+    "sapt_input_rc": [("outp", lambda params: 7e-15), ("outn", lambda params: 7e-15)],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")

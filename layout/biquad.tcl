@@ -1,18 +1,50 @@
-# Biquad A assembly
+# Biquad assemblies
 
 drc off
 snap internal
 set cell $::env(CELL)
+set tag [string map {sapt_ {}} $cell]
+
+# Each biquad: its arrays by node pair (the damped pair second), its transconductors with their pins' nets, its
+# CMFBs with their node pair and bias, the bus pairs from the lowest, and the nets that leave as ports.
+switch $cell {
+    sapt_biquad_a {
+        set arrays {xc2p sapt_cap_array xc2n sapt_cap_array xc1p sapt_cap_array_damped xc1n sapt_cap_array_damped}
+        set transconductors {
+            xgin sapt_ota_13 {inp inp inn inn o1p n1p o1n n1n}
+            xa1 sapt_ota_13_24 {inp n1p inn n1n o1p n2p o1n n2n o2p n1n o2n n1p}
+            xa2 sapt_ota_13_13 {inp n2p inn n2n o1p n1n o1n n1p o2p n3p o2n n3n}
+        }
+        set cmfbs {xcm1 sapt_cmfb_50 n1p n1n ib_cm1 xcm2 sapt_cmfb_13 n2p n2n ib_cm2}
+        set pairs {n1 n2}
+        set bus_ports {n2p n2n}
+    }
+    sapt_biquad_b {
+        set arrays {xc4p sapt_cap_array_n4 xc4n sapt_cap_array_n4 xc3p sapt_cap_array_damped xc3n sapt_cap_array_damped}
+        set transconductors {
+            xb1 sapt_ota_13_10 {inp n3p inn n3n o1p n4p o1n n4n o2p n3n o2n n3p}
+            xb2 sapt_ota_13 {inp n4p inn n4n o1p n3n o1n n3p}
+        }
+        set cmfbs {xcm3 sapt_cmfb_36 n3p n3n ib_cm3 xcm4 sapt_cmfb_13 n4p n4n ib_cm4}
+        set pairs {n3 n4}
+        set bus_ports {n3p n3n n4p n4n}
+    }
+    default {
+        puts stderr "biquad.tcl: unknown cell $cell"
+        quit -noprompt
+    }
+}
 
 # read the drawn leaf cells as they are
 gds readonly true
-set leaves {sapt_cap_array sapt_cap_array_damped sapt_ota_13 sapt_ota_13_24 sapt_ota_13_13 sapt_cmfb_50 sapt_cmfb_13}
+set leaves [lsort -unique [concat [dict values $arrays] [lmap {name leaf pins} $transconductors {set leaf}] \
+    [lmap {name leaf p n bias} $cmfbs {set leaf}]]]
 foreach leaf $leaves {
     gds read $leaf.gds
 }
 cellname create $cell
 load $cell
-puts "biquad_a: leaf cells read"
+puts "$tag: leaf cells read"
 
 # Draw in um on the 5 nm grid. box values takes internal units and prints nothing, unlike box.
 proc grid {value} {
@@ -100,19 +132,20 @@ proc width {leaf} { return [expr {[right $leaf] - [left $leaf]}] }
 set gap 10.0
 set pair_gap 4.0
 set top_line [lindex $bounds(sapt_ota_13) 3]
-set array_y [expr {$top_line + [lindex $bounds(sapt_cap_array) 1]}]
-set array_leaf [dict create xc2p sapt_cap_array xc2n sapt_cap_array \
-    xc1p sapt_cap_array_damped xc1n sapt_cap_array_damped]
+set array_leaf [dict create {*}$arrays]
+set array_y [expr {$top_line + [lindex $bounds([lindex $arrays 1]) 1]}]
 
 # Mirror each node pair about its own centre line, so the collectors of both arrays face each other.
 set x 0.0
-foreach {positive negative} {xc2p xc2n xc1p xc1n} {
+foreach {positive negative} [dict keys $array_leaf] {
     set leaf [dict get $array_leaf $positive]
     set array_x($positive) [expr {$x + [right $leaf]}]
     set array_x($negative) [expr {$x + [width $leaf] + $pair_gap - [left $leaf]}]
     set x [expr {$x + 2 * [width $leaf] + $pair_gap + $gap}]
 }
-foreach {name leaf} {xgin sapt_ota_13 xa1 sapt_ota_13_24 xa2 sapt_ota_13_13 xcm1 sapt_cmfb_50 xcm2 sapt_cmfb_13} {
+set row [concat [lmap {name leaf pins} $transconductors {list $name $leaf}] \
+    [lmap {name leaf p n bias} $cmfbs {list $name $leaf}]]
+foreach {name leaf} [concat {*}$row] {
     set cell_x($name) [expr {$x - [left $leaf]}]
     set x [expr {$x + [width $leaf] + $gap}]
 }
@@ -122,10 +155,10 @@ set macro_right [expr {$x - $gap + 5.0}]
 dict for {name leaf} $array_leaf {
     place $leaf $name [expr {[string index $name end] eq "p" ? "180" : "v"}] $array_x($name) $array_y
 }
-foreach {name leaf} {xgin sapt_ota_13 xa1 sapt_ota_13_24 xa2 sapt_ota_13_13 xcm1 sapt_cmfb_50 xcm2 sapt_cmfb_13} {
+foreach {name leaf} [concat {*}$row] {
     place $leaf $name "" $cell_x($name) 0
 }
-puts "biquad_a: instances placed"
+puts "$tag: instances placed"
 
 # convert array coordinates to the cell's
 proc array_point {name x y} {
@@ -141,8 +174,9 @@ set bus_width 1.6
 set bus_pitch 3.6
 set pair_pitch 6.0
 set level [expr {$top_line + 6.5}]
-foreach {net step} [list shield_low $bus_pitch n1n $pair_pitch n1p $bus_pitch shield_middle $bus_pitch \
-        n2n $pair_pitch n2p $bus_pitch shield_high 2.2] {
+lassign $pairs low_pair high_pair
+foreach {net step} [list shield_low $bus_pitch ${low_pair}n $pair_pitch ${low_pair}p $bus_pitch \
+        shield_middle $bus_pitch ${high_pair}n $pair_pitch ${high_pair}p $bus_pitch shield_high 2.2] {
     set bus_y($net) $level
     set level [expr {$level + $step}]
 }
@@ -154,7 +188,8 @@ set vss_y -4.0
 set vref_y 200.0
 
 # Remember every drop onto the bus, so that both lines of a pair can be drawn equally long.
-foreach net {n1p n1n n2p n2n} {
+set bus_nets [concat {*}[lmap pair $pairs {list ${pair}p ${pair}n}]]
+foreach net $bus_nets {
     set bus_low($net) 1e9
     set bus_high($net) -1e9
 }
@@ -168,7 +203,8 @@ proc drop {net x {contact 1}} {
 }
 
 # Join the top plates to the bus. The via4 pad sits just below the left end of the top-plate bus.
-foreach {name net} {xc2p n2p xc2n n2n xc1p n1p xc1n n1n} {
+foreach name [dict keys $array_leaf] {
+    set net n[string index $name end-1][string index $name end]
     lassign [pin [dict get $array_leaf $name] top] x y
     lassign [array_point $name $x [expr {$y - 0.86}]] x y
     via4 $x $y
@@ -177,7 +213,7 @@ foreach {name net} {xc2p n2p xc2n n2n xc1p n1p xc1n n1n} {
 }
 
 # join the bit lines under the arrays
-set lowest [tcl::mathfunc::min {*}[lmap leaf {sapt_cap_array sapt_cap_array_damped} {
+set lowest [tcl::mathfunc::min {*}[lmap leaf [lsort -unique [dict values $array_leaf]] {
     expr {$array_y - [lindex $bounds($leaf) 3]}
 }]]
 set index 0
@@ -218,11 +254,7 @@ proc riser {x y net} {
         label_at $net metal4 $x [expr {$macro_top - 0.5}]
     }
 }
-foreach {name leaf pins} {
-    xgin sapt_ota_13 {inp inp inn inn o1p n1p o1n n1n}
-    xa1 sapt_ota_13_24 {inp n1p inn n1n o1p n2p o1n n2n o2p n1n o2n n1p}
-    xa2 sapt_ota_13_13 {inp n2p inn n2n o1p n1n o1n n1p o2p n3p o2n n3n}
-} {
+foreach {name leaf pins} $transconductors {
     set origin $cell_x($name)
     foreach {pin net} $pins {
         switch $pin {
@@ -262,14 +294,11 @@ foreach {name leaf pins} {
     rect metal2 [expr {$x - 0.15}] $macro_bottom [expr {$x + 0.15}] [expr {$y + 0.15}]
     label_at ib_[string range $name 1 end] metal2 $x [expr {$macro_bottom + 0.5}]
 }
-puts "biquad_a: transconductors wired"
+puts "$tag: transconductors wired"
 
 # Take the CMFB pins out. np and nn leave the left ends of their bus lines on metal4, and the
 # vref and ib taps sit a little right of the labels at the left ends of their tracks.
-foreach {name leaf net_p net_n bias} {
-    xcm1 sapt_cmfb_50 n1p n1n ib_cm1
-    xcm2 sapt_cmfb_13 n2p n2n ib_cm2
-} {
+foreach {name leaf net_p net_n bias} $cmfbs {
     set origin $cell_x($name)
     foreach {port net offset} [list np $net_p 0.0 nn $net_n 1.8] {
         lassign [pin $leaf $port] x y
@@ -308,29 +337,30 @@ set high [tcl::mathfunc::max {*}$vref_xs]
 rect metal3 [expr {$low - 0.3}] [expr {$vref_y - 0.3}] [expr {$high + 0.3}] [expr {$vref_y + 0.3}]
 via3 $high $vref_y
 riser $high $vref_y vref
-puts "biquad_a: CMFBs wired"
+puts "$tag: CMFBs wired"
 
 # Draw the bus. Each line starts at its own array, and both lines of a pair get the longer length.
-foreach {net other} {n1p n1n n1n n1p n2p n2n n2n n2p} {
+foreach {net other} [concat {*}[lmap pair $pairs {list ${pair}p ${pair}n ${pair}n ${pair}p}]] {
     set length [expr {max($bus_high($net) - $bus_low($net), $bus_high($other) - $bus_low($other))}]
     set line_low($net) [expr {$bus_low($net) - $bus_width / 2}]
     set line_high($net) [expr {$bus_low($net) + $length + $bus_width / 2}]
     rect metal5 $line_low($net) [expr {$bus_y($net) - $bus_width / 2}] $line_high($net) \
         [expr {$bus_y($net) + $bus_width / 2}]
 }
-foreach net {n2p n2n} {
+foreach net $bus_ports {
     label_at $net metal5 [expr {$line_low($net) + 1.0}] $bus_y($net)
 }
 
 # Draw the shields. The lower two start clear of the array risers that pass their level.
 set clear [expr {1.5 * $bus_width}]
-set line_low(shield_low) [expr {$bus_low(n1n) + $clear}]
-set line_high(shield_low) [expr {max($line_high(n1n), $line_high(n1p))}]
-set line_low(shield_middle) [expr {$bus_low(n2n) + $clear}]
-set line_high(shield_middle) [expr {max($line_high(n1p), $line_high(n2n))}]
-set line_low(shield_high) $line_low(n2p)
-set line_high(shield_high) [expr {max($line_high(n2n), $line_high(n2p))}]
-set shield_x [expr {$cell_x(xgin) + [left sapt_ota_13] - 7.5}]
+set line_low(shield_low) [expr {$bus_low(${low_pair}n) + $clear}]
+set line_high(shield_low) [expr {max($line_high(${low_pair}n), $line_high(${low_pair}p))}]
+set line_low(shield_middle) [expr {$bus_low(${high_pair}n) + $clear}]
+set line_high(shield_middle) [expr {max($line_high(${low_pair}p), $line_high(${high_pair}n))}]
+set line_low(shield_high) $line_low(${high_pair}p)
+set line_high(shield_high) [expr {max($line_high(${high_pair}n), $line_high(${high_pair}p))}]
+lassign $transconductors first_name first_leaf
+set shield_x [expr {$cell_x($first_name) + [left $first_leaf] - 7.5}]
 foreach shield {shield_low shield_middle shield_high} {
     rect metal5 $line_low($shield) [expr {$bus_y($shield) - $bus_width / 2}] $line_high($shield) \
         [expr {$bus_y($shield) + $bus_width / 2}]
@@ -342,7 +372,7 @@ via3 $shield_x $vss_y
 rect metal4 [expr {$shield_x - 0.3}] $vss_y [expr {$shield_x + 0.3}] $bus_y(shield_high)
 
 # run the supply lines to the edges
-set first_ota [expr {$cell_x(xgin) + [left sapt_ota_13] - 1.0}]
+set first_ota [expr {$cell_x($first_name) + [left $first_leaf] - 1.0}]
 set half [expr {$supply_width / 2}]
 rect metal3 $first_ota [expr {$vdd_y - $half}] $macro_right [expr {$vdd_y + $half}]
 rect metal1 0 [expr {$vss_y - $half}] $macro_right [expr {$vss_y + $half}]
@@ -352,6 +382,6 @@ label_at vss metal1 1.0 $vss_y
 # write the cell
 select top cell
 lassign [box size] width height
-puts [format "biquad_a: %s is %.2f x %.2f um" $cell [expr {$width * 0.005}] [expr {$height * 0.005}]]
+puts [format "$tag: %s is %.2f x %.2f um" $cell [expr {$width * 0.005}] [expr {$height * 0.005}]]
 gds write $cell
 quit -noprompt
