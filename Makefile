@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS = tt slow_cold fast_hot
 
-.PHONY: all setup tables trim model-parameters test layout crossings trim-mismatch signoff datasheet mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
+.PHONY: all setup tables trim model-parameters test layout crossings source-impedance trim-mismatch signoff datasheet mode-check bench-% block-% blocks blocks-ota blocks-cm blocks-cap clean
 
 all: tables trim
 
@@ -119,6 +119,13 @@ trim-mismatch:
 	signoff sim signoff/saptrimlowpass.toml trim --corner tt --samples 20 --at temp=-40,85 --out build/trim_mismatch/temp
 
 # shortest bench of every block at each crossing, drawn cells extracted, outside CI
+# trimmed response behind 0.4, 1 and 5 kOhm differential sources at each corner, drawn cells extracted
+source-impedance: layout
+	rm -rf build/source && mkdir -p build/source
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) benches/filter_bench.py source --corner $$corner --extracted > build/source/$$corner.txt || exit 1; \
+	done
+
 # A bench that fails is listed in build/crossings/misses.txt and the others still run.
 CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES = bias_dc vcm_ref_startup ota_g cmfb_loop cap_array_ac comp_bias_loop switch_settle

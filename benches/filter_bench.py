@@ -282,7 +282,27 @@ def bench_noise(point):
         say(f"noise_share_{block}_pct = {100 * power / coarse ** 2:.2f}")
 
 
-BENCHES = {"trim": bench_trim, "function": bench_function, "thd": bench_thd, "noise": bench_noise}
+# Differential source impedances that the source bench reads, the bench's own 400 Ohm first
+SOURCE_OHMS = (400.0, 1000.0, 5000.0)
+
+
+def bench_source(point):
+    """Trim behind the bench's 200 Ohm a side, then read the response behind larger differential sources."""
+    part, result = trimmed_part(point, "source", conditions=False)
+    base = None
+    for ohms in SOURCE_OHMS:
+        for side in ("rsrcp", "rsrcn"):
+            part.command(f"alter {side} {ohms / 2:g}")
+        response, cutoff = read_response(part, TRIM_VDD, TRIM_TEMP, TRIM_VICM)
+        base = base or cutoff
+        say(f"source {ohms:g} ohm: cutoff {cutoff / 1e6:.4f} MHz")
+        say(f"source_cutoff_shift_pct = {100 * (cutoff / base - 1):.3f}")
+        say(f"source_gain_1mhz_db = {response.relative_db(1e6, 1e4):+.4f}")
+        say(f"source_gain_4mhz_db = {response.relative_db(4e6, 1e4):+.4f}")
+
+
+BENCHES = {"trim": bench_trim, "function": bench_function, "thd": bench_thd, "noise": bench_noise,
+           "source": bench_source}
 
 
 def main(benches=BENCHES, description="Trimmed-filter benches"):
