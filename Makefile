@@ -74,7 +74,8 @@ datasheet: setup
 	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "make datasheet needs RUN=FOLDER NAME=\"run name\""; exit 1; }
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --name "$(NAME)" $(if $(TRIM_LOG),--trim-log "$(TRIM_LOG)" --trim-name "$(TRIM_NAME)") \
 	  $(if $(OFFSET_SWEEP),--offset-sweep "$(OFFSET_SWEEP)" --offset-name "$(OFFSET_NAME)") \
-	  $(if $(CROSSINGS_DIR),--crossings "$(CROSSINGS_DIR)" --crossings-name "$(CROSSINGS_NAME)")
+	  $(if $(CROSSINGS_DIR),--crossings "$(CROSSINGS_DIR)" --crossings-name "$(CROSSINGS_NAME)") \
+	  $(if $(SOURCE_DIR),--source "$(SOURCE_DIR)" --source-name "$(SOURCE_NAME)")
 
 # the macro in ngspice's default and HSPICE modes, compared at one corner
 mode-check:

@@ -135,3 +135,34 @@ def test_a_trim_log_without_a_figure_fails():
     from datasheet import trim_figures
     with pytest.raises(DatasheetError, match="comp_pinned"):
         trim_figures(TRIM_LOG.replace("comp_pinned = 0\n", ""), "tt")
+
+
+def test_read_time_counts_whole_periods_of_each_tone():
+    from tools.datasheet import TESTER_PERIODS, read_time_us
+    assert read_time_us([1e5]) == pytest.approx(TESTER_PERIODS * 10.0)
+    assert read_time_us([1e5, 5e6]) == pytest.approx(TESTER_PERIODS * 10.2)
+
+
+def test_tester_table_takes_the_least_and_most_responses():
+    from tools.datasheet import tester_table
+    text = "\n".join(tester_table([("tt", {"responses": 4.0}), ("slow_cold", {"responses": 9.0}),
+                                   ("fast_hot", {"responses": 6.0})]))
+    assert "4 to 9 code pairs" in text
+
+
+def test_source_rows_read_each_source(tmp_path):
+    from tools.datasheet import source_rows
+    rows = source_rows(CASES / "source")
+    assert len(rows) == 9
+    assert rows[1] == ("tt", "1", "4.950", "-1.000", "-0.020", "-0.950")
+
+
+def test_source_rows_fail_on_a_missing_or_garbled_corner(tmp_path):
+    from tools.datasheet import DatasheetError, source_rows
+    for corner in ("tt", "slow_cold"):
+        (tmp_path / f"{corner}.txt").write_text((CASES / "source" / f"{corner}.txt").read_text())
+    with pytest.raises(DatasheetError):
+        source_rows(tmp_path)
+    (tmp_path / "fast_hot.txt").write_text("source bench failed: no operating point\n")
+    with pytest.raises(DatasheetError):
+        source_rows(tmp_path)
