@@ -49,10 +49,21 @@ XMrep2 x vg vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.45 nf=1 ad=0.145 as=0.145 
 XMrep3 x vg vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.45 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tap string, binary segments shorted while their pin is low
-XRbase mid0 vss vss sky130_fd_pr__res_high_po w=1 l=54.0 $ puts the extracted corners at compensation codes 2 to 6, tt at 4
-XRseg0 mid1 mid0 vss sky130_fd_pr__res_high_po w=1 l=10.91
-XRseg1 mid2 mid1 vss sky130_fd_pr__res_high_po w=1 l=23.51
-XRseg2 r mid2 vss sky130_fd_pr__res_high_po w=1 l=48.7
+* Every segment is a series of equal 1.41 um stripes, the layout generator's width, each with its own head.
+* The stripe lengths keep each segment within 0.03 % of its former 1 um wide resistor at tt (base 54,
+* segments 10.91, 23.51 and 48.7 um), which put the extracted corners at compensation codes 2 to 6, tt at 4.
+XRbase0 mid0 base1 vss sky130_fd_pr__res_high_po w=1.41 l=14.36 $ base, five stripes for 17.93 kohm
+XRbase1 base1 base2 vss sky130_fd_pr__res_high_po w=1.41 l=14.36
+XRbase2 base2 base3 vss sky130_fd_pr__res_high_po w=1.41 l=14.36
+XRbase3 base3 base4 vss sky130_fd_pr__res_high_po w=1.41 l=14.36
+XRbase4 base4 vss vss sky130_fd_pr__res_high_po w=1.41 l=14.36
+XRseg0 mid1 mid0 vss sky130_fd_pr__res_high_po w=1.41 l=15.83 $ one stripe for 3.92 kohm
+XRseg1_0 mid2 seg1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ two stripes for 8.02 kohm
+XRseg1_1 seg1 mid1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+XRseg2_0 r seg2_1 vss sky130_fd_pr__res_high_po w=1.41 l=16.38 $ four stripes for 16.20 kohm
+XRseg2_1 seg2_1 seg2_2 vss sky130_fd_pr__res_high_po w=1.41 l=16.38
+XRseg2_2 seg2_2 seg2_3 vss sky130_fd_pr__res_high_po w=1.41 l=16.38
+XRseg2_3 seg2_3 mid2 vss sky130_fd_pr__res_high_po w=1.41 l=16.38
 XMshort0 mid1 c0b mid0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 60 ohm, 3 % of a step
 XMshort1 mid2 c1b mid1 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMshort2 r c2b mid2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -88,11 +99,13 @@ XMcs4 vp o1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58
 * Size Cc and Rz at code 7 and cutoff code 31. The loop gain there is about 14 dB above code 0,
 * because the replica overdrive is smallest, and every array gate loads the output. Recheck the
 * margin whenever the array switches change, since their gate area sets the output pole.
-XRzero o1 cz vss sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kohm, zero just above the code 7 crossover
+* The nulling resistor is five stripes of the tap string's width, 19.87 kohm at tt as the former 1 um x 60 um.
+XRzero0 o1 zero1 vss sky130_fd_pr__res_high_po w=1.41 l=16.05 $ about 20 kohm, zero just above the code 7 crossover
+XRzero1 zero1 zero2 vss sky130_fd_pr__res_high_po w=1.41 l=16.05
+XRzero2 zero2 zero3 vss sky130_fd_pr__res_high_po w=1.41 l=16.05
+XRzero3 zero3 zero4 vss sky130_fd_pr__res_high_po w=1.41 l=16.05
+XRzero4 zero4 cz vss sky130_fd_pr__res_high_po w=1.41 l=16.05
 XCmiller cz vp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ 1.9 pF, bottom plate on the output
-
-* wire loads
-CwMiller vp vss 35f $ MIM bottom plate to substrate
 .ends sapt_comp_bias_core
 
 .subckt sapt_comp_bias vdd vss ib c0 c1 c2 vp

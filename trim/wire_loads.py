@@ -23,6 +23,9 @@ WIRE_LOADS = {
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],
     "sapt_cmfb_sense": [("vg", lambda params: 90e-15), ("vc", lambda params: 30e-15)],
+    "sapt_comp_bias_core": [("vp", lambda params: 35e-15)],
+    # bit lines across eight arrays, until the top cell is drawn
+    "saptrimlowpass": [(f"b{bit}", lambda params: 150e-15) for bit in range(5)],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
@@ -130,7 +133,11 @@ def wire_load_lines(cells, top="saptrimlowpass", path="xdut", top_nets=None, ext
         body = cells[cell]
         params = {name: float(value) for name, value in body["defaults"].items()}
         params.update(nets.pop("__params__", {}))
+        # a cell without the estimate's net, such as a reduced top cell, takes none
+        own = set(body["ports"]) | {node for _, nodes, _, _ in body["instances"] for node in nodes}
         for node, value in WIRE_LOADS.get(cell, []) + (levels or {}).get(cell, []):
+            if node not in own:
+                continue
             net = nets.get(node, f"{prefix}.{node}")
             lines.append(f"cw_{prefix.replace('.', '_')}_{node} {net} 0 {value(params):.4g}")
         for name, nodes, subcircuit, values in body["instances"]:
