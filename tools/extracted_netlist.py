@@ -17,7 +17,7 @@ MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Magic's coupling between a MIM's plates through its own top plate, in fF by drawn side in um
 # The kit's MIM model already holds it (tools/mim_unit.tcl, design notes on the MIM units' extracted coupling).
-MIM_SHADOW_FF = {7.56: 4.820, 6.5: 3.559, 7.0: 4.099, 14.0: 16.367}
+MIM_SHADOW_FF = {7.56: 4.820, 6.5: 3.559, 7.0: 4.099, 14.0: 16.367, 31.0: 80.500}
 
 
 class NetlistError(ValueError):
