@@ -242,7 +242,7 @@ reads Q_A 0.565 to 0.570, outside its row.
 ## Layout
 
 `make layout` runs one Magic script a family (layout/cap_array.tcl, layout/ota.tcl, layout/cmfb.tcl) for every
-variant, and layout/biquad_a.tcl for the assembly, into build/layout/. Nothing drawn is committed. doc/layout.rst
+variant, and layout/biquad.tcl for the assembly, into build/layout/. Nothing drawn is committed. doc/layout.rst
 describes the floorplan, the matching and the extracted capacitances.
 
 ![Biquad A, drawn](doc/core_layout.png)
