@@ -102,16 +102,26 @@ def bench_cmfb(point):
             say(f"phase_margin_deg = {margin:.2f}")
 
 
+# Loops that the bias bench opens: the replica loop at the replica's gates on vp, and the reference's loop at
+# the mirror gates on pg
+BIAS_LOOPS = {
+    "rep": ("xcomp vdd vss ib_comp comp0 comp1 comp2 vp sapt_comp_bias", "vp"),
+    "ref": ("xref vdd vss vref sapt_vcm_ref", "pg"),
+}
+
+
 def bench_bias(point):
-    replacements = {"saptrimlowpass": [
-        ("xcomp vdd vss ib_comp comp0 comp1 comp2 vp sapt_comp_bias",
-         "xcomp vdd vss ib_comp comp0 comp1 comp2 vp lx_rep sapt_comp_bias_core\n" + probe_lines("rep", "vp")),
-        ("xref vdd vss vref sapt_vcm_ref",
-         "xrefc vdd vss lx_ref ref_a ref_b vref ref_nb sapt_vcm_ref_core\n"
-         "xrefa vdd vss ly_ref ref_a ref_b ref_nb sapt_vcm_ref_amp\n" + probe_lines("ref")),
-    ]}
+    # open each loop inside a copy of its cell, so that schematic and extracted cells open alike
+    cells = read_subcircuits(cell_text(point))
+    copies, swaps = [], []
+    for tag, (line, net) in BIAS_LOOPS.items():
+        instance, *pins, cell = line.split()
+        opened = f"{cell}_open_{tag}"
+        copies.append(open_gates(cells, cell, net, opened, f"lx_{tag}", probe_lines(tag, net).splitlines()))
+        swaps.append((line, " ".join([instance, *pins, opened])))
+    replacements = {"saptrimlowpass": swaps}
     say(f"bias: {point.name}, {point.vdd} V {point.temp} C, replica loop and reference loop opened")
-    part = loop_part(point, "bias", replacements, codes=(0, 0))
+    part = loop_part(point, "bias", replacements, "\n".join(copies), codes=(0, 0))
     for comp in (0, 7):
         # a new compensation code moves every switch gate, and the operating point then converges slowly from
         # the old nodesets, so the part starts again from its own solution there
@@ -120,11 +130,11 @@ def bench_bias(point):
             part.reload_from_operating_point()
         for cut in (0, 31):
             part.set_codes(cut, comp)
-            margin, crossover = measure_loop(part, "rep", "")
+            margin, crossover = measure_loop(part, "rep", "xcomp")
             say(f"replica loop at compensation code {comp}, cutoff code {cut}: crossover {crossover / 1e6:.3f} MHz")
             say(f"phase_margin_deg = {margin:.2f}")
     part.set_codes(16, 4)
-    margin, crossover = measure_loop(part, "ref", "")
+    margin, crossover = measure_loop(part, "ref", "xref")
     say(f"reference loop: crossover {crossover / 1e6:.3f} MHz")
     say(f"phase_margin_deg = {margin:.2f}")
 
