@@ -7,15 +7,16 @@
 * Fingers are repeated with m and the kit's mult at the same count, never nf > 1: the trimmed benches'
 * ngspice mode bins nf devices otherwise than the decks' mode, and mult keeps the mismatch of the whole area
 XMN0 iref iref sn0 vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
-XRN0 sn0 vss vss sky130_fd_pr__res_high_po w=1.4 l=85.4
+XRN0A sn0 vss vss sky130_fd_pr__res_high_po w=0.69 l=84.165 $ two stripes of XRN1's size, so the 2:1 ratio is a unit count
+XRN0B sn0 vss vss sky130_fd_pr__res_high_po w=0.69 l=84.165
 XMN1 pc iref sn1 vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRN1 sn1 vss vss sky130_fd_pr__res_high_po w=0.7 l=85.4
+XRN1 sn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=84.165 $ 40.17 kOhm at tt as w=0.7 l=85.4 was, at a width that the generator draws
 
 * self-biased pmos cascode
 * 5 uA x 50 kOhm sets 0.25 V across the mirror device, so the cascode keeps it saturated
 XMP0 xp0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
 XMC0 pg pc xp0 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
-XRB pg pc vss sky130_fd_pr__res_high_po w=0.7 l=107
+XRB pg pc vss sky130_fd_pr__res_high_po w=0.69 l=105.455 $ 50.19 kOhm at tt as w=0.7 l=107 was, at a width that the generator draws
 
 * output copies, 5 uA each
 XMP1 xp1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
@@ -39,7 +40,4 @@ XMC9 ib_cm4 pc xp9 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=1.16 
 XMP10 xp10 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
 XMC10 ib_comp pc xp10 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
 
-* wire loads
-Cwpg pg vss 50f
-Cwpc pc vss 50f
 .ends sapt_bias
