@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ["sapt_ota_13", "sapt_ota_13_13", "sapt_ota_13_24", "sapt_ota_13_10", "sapt_cmfb_13", "sapt_cmfb_36",
-         "sapt_cmfb_50", "sapt_cap_array", "sapt_cap_array_damped", "sapt_cap_array_n4"]
+         "sapt_cmfb_50", "sapt_cap_array", "sapt_cap_array_damped", "sapt_cap_array_n4", "sapt_bias"]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from extracted_netlist import NetlistError, reduce  # noqa: E402
