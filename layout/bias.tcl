@@ -204,6 +204,7 @@ set y_nmos_tap [expr {$y_nmos + 3.3}]
 
 # draw the nmos fingers, XMN0 on A and XMN1 on B
 set iref_x {}
+set sn0_x {}
 for {set i 0} {$i < 5} {incr i} {
     set x [expr {$nmos_x0 + $i * $nmos_pitch}]
     set type [lindex $nmos_order $i]
