@@ -36,7 +36,8 @@ ARRAY_CELLS = sapt_cap_array sapt_cap_array_damped sapt_cap_array_n4
 OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 TRIM_CELLS = sapt_comp_bias sapt_switch_driver
-LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) $(TRIM_CELLS) sapt_input_rc
+BIAS_CELLS = sapt_bias
+LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) $(TRIM_CELLS) $(BIAS_CELLS) sapt_input_rc
 BIQUADS = sapt_biquad_a sapt_biquad_b
 
 layout: build/netlist/extracted.stamp
@@ -59,6 +60,10 @@ $(OTA_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/ota.tcl
 $(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
+
+$(BIAS_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/bias.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bias.tcl </dev/null
 
 build/layout/sapt_comp_bias.gds: layout/comp_bias.tcl spice/sapt_comp_bias.spice
 	mkdir -p build/layout

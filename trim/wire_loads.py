@@ -27,6 +27,7 @@ WIRE_LOADS = {
     "sapt_comp_bias_core": [("vp", lambda params: 35e-15)],
     # bit lines across eight arrays, until the top cell is drawn
     "saptrimlowpass": [(f"b{bit}", lambda params: 150e-15) for bit in range(5)],
+    "sapt_bias": [("pg", lambda params: 50e-15), ("pc", lambda params: 50e-15)],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
