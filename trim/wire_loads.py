@@ -23,6 +23,8 @@ WIRE_LOADS = {
     "sapt_ota_core": [("inn", lambda params: 15e-15), ("inp", lambda params: 15e-15),
                       ("dp", lambda params: 20e-15), ("dn", lambda params: 20e-15)],
     "sapt_cmfb_sense": [("vg", lambda params: 90e-15), ("vc", lambda params: 30e-15)],
+    "sapt_vcm_ref_core": [("vref", lambda params: 20e-15)],
+    "sapt_vcm_ref_amp": [("pg", lambda params: 20e-15)],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
