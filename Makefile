@@ -35,7 +35,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_CELLS = sapt_cap_array sapt_cap_array_damped sapt_cap_array_n4
 OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
-LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS)
+LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) sapt_vcm_ref
 
 layout: build/netlist/extracted.stamp
 
@@ -57,6 +57,10 @@ $(OTA_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/ota.tcl
 $(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
+
+build/layout/sapt_vcm_ref.gds: layout/vcm_ref.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=sapt_vcm_ref magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vcm_ref.tcl </dev/null
 
 build/layout/sapt_biquad_a.gds: layout/biquad_a.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
 	cd build/layout && CELL=sapt_biquad_a magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad_a.tcl </dev/null
