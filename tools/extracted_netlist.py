@@ -14,10 +14,12 @@ RAILS = ("vss", "vdd")
 # Coupling below this value is folded to ground at both of its nets
 FOLD_FF = 1.0
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*$")
+BIPOLAR = re.compile(r"sky130_fd_pr__(npn|pnp)\w*$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-# Magic's coupling between a MIM's plates through its own top plate, in fF by drawn side in um
+# Magic's coupling between a MIM's plates through its own top plate, in fF by drawn side in um, or by width
+# and length for an oblong one
 # The kit's MIM model already holds it (tools/mim_unit.tcl, design notes on the MIM units' extracted coupling).
-MIM_SHADOW_FF = {7.56: 4.820, 6.5: 3.559, 7.0: 4.099, 14.0: 16.367}
+MIM_SHADOW_FF = {7.56: 4.820, 6.5: 3.559, 7.0: 4.099, 14.0: 16.367, 40.0: 134.160, (20.0, 25.0): 41.766}
 
 
 class NetlistError(ValueError):
@@ -75,7 +77,7 @@ def _param(field, line):
 
 def dummy(terminals, model):
     """A device whose terminals all sit on one net carries no current."""
-    signal = terminals[:3] if MOSFET.match(model) else terminals[:2]
+    signal = terminals[:3] if MOSFET.match(model) or BIPOLAR.match(model) else terminals[:2]
     return len(set(signal)) == 1
 
 
@@ -146,10 +148,11 @@ def mim_shadow(cell):
     for terminals, model, params in cell.devices:
         if model != MIM or terminals[0] == terminals[1]:
             continue
-        side = round(float(params["w"]), 3)
-        if round(float(params["l"]), 3) != side or side not in MIM_SHADOW_FF:
+        width, length = round(float(params["w"]), 3), round(float(params["l"]), 3)
+        key = width if length == width else (width, length)
+        if key not in MIM_SHADOW_FF:
             raise NetlistError(f"no shadow figure for a {params['w']} x {params['l']} um MIM")
-        removed[tuple(sorted(terminals[:2]))] += MIM_SHADOW_FF[side] * 1e-15
+        removed[tuple(sorted(terminals[:2]))] += MIM_SHADOW_FF[key] * 1e-15
     return dict(removed)
 
 
