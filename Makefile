@@ -37,7 +37,7 @@ OTA_CELLS = sapt_ota_13 sapt_ota_13_13 sapt_ota_13_24 sapt_ota_13_10
 CMFB_CELLS = sapt_cmfb_13 sapt_cmfb_36 sapt_cmfb_50
 TRIM_CELLS = sapt_comp_bias sapt_switch_driver
 BIAS_CELLS = sapt_bias
-LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) $(TRIM_CELLS) $(BIAS_CELLS) sapt_input_rc
+LAYOUT_CELLS = $(ARRAY_CELLS) $(OTA_CELLS) $(CMFB_CELLS) $(TRIM_CELLS) $(BIAS_CELLS) sapt_vcm_ref sapt_input_rc
 BIQUADS = sapt_biquad_a sapt_biquad_b
 
 layout: build/netlist/extracted.stamp
@@ -60,6 +60,10 @@ $(OTA_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/ota.tcl
 $(CMFB_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/cmfb.tcl
 	mkdir -p build/layout
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cmfb.tcl </dev/null
+
+build/layout/sapt_vcm_ref.gds: layout/vcm_ref.tcl
+	mkdir -p build/layout
+	cd build/layout && CELL=sapt_vcm_ref magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vcm_ref.tcl </dev/null
 
 $(BIAS_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/bias.tcl
 	mkdir -p build/layout

@@ -28,6 +28,8 @@ WIRE_LOADS = {
     # bit lines across eight arrays, until the top cell is drawn
     "saptrimlowpass": [(f"b{bit}", lambda params: 150e-15) for bit in range(5)],
     "sapt_bias": [("pg", lambda params: 50e-15), ("pc", lambda params: 50e-15)],
+    "sapt_vcm_ref_core": [("vref", lambda params: 20e-15)],
+    "sapt_vcm_ref_amp": [("pg", lambda params: 20e-15)],
 }
 
 PARAMETER = re.compile(r"^(\w+)=\{?([^{}\s]+)\}?$")
