@@ -43,7 +43,7 @@ BIQUADS = sapt_biquad_a sapt_biquad_b
 layout: build/netlist/extracted.stamp
 
 # the extraction and the reduced netlists are redone only when a drawing or the reduction changes
-build/netlist/extracted.stamp: $(LAYOUT_CELLS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.gds) \
+build/netlist/extracted.stamp: $(LAYOUT_CELLS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.gds) build/layout/saptrimlowpass.gds \
   tools/extracted_netlist.py signoff/saptrimlowpass_core.toml
 	signoff extract signoff/saptrimlowpass_core.toml
 	$(PYTHON) tools/extracted_netlist.py $(LAYOUT_CELLS)
@@ -81,6 +81,11 @@ build/layout/sapt_input_rc.gds: layout/input_rc.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/input_rc.tcl </dev/null
 
+# the top cell and its abstract
+build/layout/saptrimlowpass.gds: layout/top.tcl $(LAYOUT_CELLS:%=build/layout/%.gds) $(BIQUADS:%=build/layout/%.gds)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/top.tcl </dev/null
+	test -f build/layout/saptrimlowpass.lef
+
 $(BIQUADS:%=build/layout/%.gds): build/layout/%.gds: layout/biquad.tcl $(LAYOUT_CELLS:%=build/layout/%.gds)
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad.tcl </dev/null
 
@@ -93,7 +98,8 @@ datasheet: setup
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --name "$(NAME)" $(if $(TRIM_LOG),--trim-log "$(TRIM_LOG)" --trim-name "$(TRIM_NAME)") \
 	  $(if $(OFFSET_SWEEP),--offset-sweep "$(OFFSET_SWEEP)" --offset-name "$(OFFSET_NAME)") \
 	  $(if $(CROSSINGS_DIR),--crossings "$(CROSSINGS_DIR)" --crossings-name "$(CROSSINGS_NAME)") \
-	  $(if $(SOURCE_DIR),--source "$(SOURCE_DIR)" --source-name "$(SOURCE_NAME)")
+	  $(if $(SOURCE_DIR),--source "$(SOURCE_DIR)" --source-name "$(SOURCE_NAME)") \
+	  $(if $(LEF),--lef "$(LEF)" --lef-name "$(LEF_NAME)")
 
 # the macro in ngspice's default and HSPICE modes, compared at one corner
 mode-check:

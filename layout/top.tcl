@@ -330,7 +330,6 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lassign [at xdrv$bit bit] x y
     vwire metal2 $x $y $lower($net) 0.38
     via2 $x $lower($net)
-    hwire metal3 $column($net) $x $lower($net) $track_width
     lassign [at xdrv$bit pin] x y
     vwire metal2 $x $macro_bottom $y 0.38
     label_at cut$bit metal2 $x [expr {$macro_bottom + 0.5}]
@@ -369,9 +368,99 @@ vwire metal1 $x $tie_y [expr {$in_bottom + 0.5}] 0.4
 hwire metal1 [expr {$x - 0.2}] [expr {$vss_strap + 0.5}] $tie_y 0.6
 stack14 $vss_strap $tie_y
 
-# write the cell
+# Support cells: every port stands on the cell's top or bottom edge. Signals rise on metal2 to their track in the
+# channel under A, the supplies rise on metal4 to the vdd rail or A's vss line, and the pins drop to the bottom edge.
+proc to_track {name port layer net} {
+    global lower row_top
+    lassign [at $name $port] x y
+    if {$layer eq "metal3"} {
+        vwire metal3 $x $y [expr {$row_top + 0.8}] 0.5
+        set y [expr {$row_top + 0.8}]
+        via2 $x $y
+    }
+    vwire metal2 $x $y $lower($net) 0.38
+    via2 $x $lower($net)
+    lappend ::track_x($net) $x
+}
+proc supply {name port} {
+    global row_top vdd_rail vss_line
+    lassign [at $name $port] x y
+    vwire metal3 $x $y [expr {$row_top + 0.8}] 2.0
+    via3 $x [expr {$row_top + 0.8}]
+    if {$port eq "vdd"} {
+        vwire metal4 $x [expr {$row_top + 0.8}] $vdd_rail 1.0
+        via4 $x $vdd_rail
+    } else {
+        vwire metal4 $x [expr {$row_top + 0.8}] $vss_line 1.0
+        stack14 $x $vss_line
+    }
+}
+proc to_bottom {name port net} {
+    global macro_bottom
+    lassign [at $name $port] x y
+    vwire metal2 $x $macro_bottom $y 0.38
+    label_at $net metal2 $x [expr {$macro_bottom + 0.5}]
+}
+
+foreach net $lower_nets {
+    set track_x($net) {}
+}
+foreach net {vp b0 b1 b2 b3 b4 ib_b1 ib_b2 ib_cm1 ib_cm2 ib_cm3 ib_cm4 vref} {
+    lappend track_x($net) $column($net)
+}
+lappend track_x(vp) $rail_x(vp)
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend track_x(b$bit) [lindex [at xdrv$bit bit] 0]
+}
+foreach net {ib_gin ib_a1 ib_a2} {
+    lappend track_x($net) [onto_bottom xa $net $lower($net)]
+}
+foreach net {ib_gin ib_a1 ib_a2 ib_b1 ib_b2 ib_cm1 ib_cm2 ib_cm3 ib_cm4 ib_comp} {
+    to_track xbias $net metal3 $net
+}
+to_track xcomp vp metal2 vp
+to_track xcomp ib metal2 ib_comp
+to_track xref vref metal2 vref
+foreach name {xbias xcomp xref} {
+    supply $name vdd
+    supply $name vss
+}
+to_bottom xbias iref iref
+foreach bit {0 1 2} {
+    to_bottom xcomp c$bit comp$bit
+}
+
+# draw the lower channel's tracks, each across its own ends
+foreach net $lower_nets {
+    set xs $track_x($net)
+    if {[llength $xs] < 2} {
+        puts stderr "top: net $net has fewer than two ends in the lower channel"
+        exit 1
+    }
+    hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $lower($net) $track_width
+}
+puts "top: support cells joined"
+
+# Make every label a port, in the subcircuit's order, for the abstract
+set ports {
+    vdd inout power vss inout ground inp input analog inn input analog outp output analog outn output analog
+    iref input analog cut0 input signal cut1 input signal cut2 input signal cut3 input signal cut4 input signal
+    comp0 input signal comp1 input signal comp2 input signal
+}
+set index 1
+foreach {port direction use} $ports {
+    select top cell
+    findlabel $port
+    port make $index
+    port class $direction
+    port use $use
+    incr index
+}
+
+# write the cell and its abstract
 select top cell
 lassign [box size] width height
 puts [format "top: %s is %.2f x %.2f um" $cell [expr {$width * 0.005}] [expr {$height * 0.005}]]
 gds write $cell
+lef write $cell -hide
 quit -noprompt

@@ -166,3 +166,35 @@ def test_source_rows_fail_on_a_missing_or_garbled_corner(tmp_path):
     (tmp_path / "fast_hot.txt").write_text("source bench failed: no operating point\n")
     with pytest.raises(DatasheetError):
         source_rows(tmp_path)
+
+
+def test_abstract_gives_each_pin_its_edge_and_layer():
+    from tools.datasheet import abstract
+    width, height, pins = abstract(CASES / "abstract.lef")
+    assert (width, height) == (100.0, 50.0)
+    found = {pin[0]: pin for pin in pins}
+    assert found["vdd"] == ("vdd", "inout", "power", "met5", "left, right")
+    assert found["inp"][4] == "left"
+    assert found["outp"][4] == "right"
+    assert found["cut0"][4] == "bottom"
+    assert found["stray"][4] == "inside"
+
+
+def test_abstract_fails_on_a_lef_without_pins(tmp_path):
+    from tools.datasheet import DatasheetError, abstract
+    path = tmp_path / "empty.lef"
+    path.write_text("MACRO block\n  ORIGIN 0 0 ;\n  SIZE 1.000 BY 1.000 ;\nEND block\n")
+    with pytest.raises(DatasheetError):
+        abstract(path)
+
+
+def test_power_rows_give_the_current_at_each_supply(tmp_path):
+    from tools.datasheet import DatasheetError, power_rows
+    config = {"corner": [{"name": "tt", "vdd": 1.8}, {"name": "slow_cold", "vdd": 1.62}]}
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\npower,tt,2.8,mW,x\npower_corners,tt,3.6,mW,x\npower_corners,slow_cold,1.62,mW,x\n")
+    assert power_rows(tmp_path, config) == [("tt", "1.80", "3.600", "2.000"), ("slow_cold", "1.62", "1.620", "1.000")]
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npower_corners,tt,3.6,mW,x\n")
+    with pytest.raises(DatasheetError):
+        power_rows(tmp_path, config)
