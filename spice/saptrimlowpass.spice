@@ -17,8 +17,4 @@ xdrv4 vdd vss vp cut4 b4 sapt_switch_driver
 xin inp inn inpf innf vss sapt_input_rc
 xa vdd vss inpf innf n2p n2n n3p n3n vref vp b0 b1 b2 b3 b4 ib_gin ib_a1 ib_a2 ib_cm1 ib_cm2 sapt_biquad_a
 xb vdd vss n3p n3n outp outn vref vp b0 b1 b2 b3 b4 ib_b1 ib_b2 ib_cm3 ib_cm4 sapt_biquad_b
-
-* wire loads
-cwvp vp vss 100f
-cwref vref vss 50f
 .ends saptrimlowpass
