@@ -167,7 +167,7 @@ dict for {k pair} $span {
     if {$k > 0} {
         set x [expr {$left - 1.145}]
         via2 $x $output
-        rect metal3 [expr {$x - 0.2}] $output [expr {$x + 0.2}] $y_edge
+        rect metal3 [expr {$x - 0.35}] $output [expr {$x + 0.35}] $y_edge
         label_at [lindex $copies [expr {$k - 1}]] metal3 $x [expr {$y_edge - 0.3}]
     }
 }
@@ -186,7 +186,16 @@ foreach x [list -$tap_x $tap_x] {
     mcon $x $y_top_tap
 }
 rect nwell [expr {-$tap_x - 0.55}] [expr {$y_rail - 0.6}] [expr {$tap_x + 0.55}] [expr {$y_top_tap + 0.55}]
-label_at vdd metal1 0 [expr {$y_rail + 0.4}]
+
+# bring vdd from the right well tap up to the top edge
+set supply_half 1.2
+set y_vdd_via 15.6
+foreach y [list $y_vdd_via [expr {$y_vdd_via + 1.0}]] {
+    via1 $tap_x $y
+    via2 $tap_x $y
+}
+rect metal3 [expr {$tap_x - $supply_half}] [expr {$y_vdd_via - 0.35}] [expr {$tap_x + $supply_half}] $y_edge
+label_at vdd metal3 $tap_x [expr {$y_edge - 0.3}]
 puts "bias.tcl: $columns pmos columns"
 
 # set out the nmos input row
@@ -234,13 +243,21 @@ for {set i 0} {$i < 5} {incr i} {
     }
 }
 rect metal2 [expr {[lindex $iref_x 0] - 0.19}] [expr {$y_iref - 0.19}] [expr {[lindex $iref_x end] + 0.19}] [expr {$y_iref + 0.19}]
-label_at iref metal2 [expr {[lindex $iref_x 0] + 1.5}] $y_iref
 
 # tap the substrate round the nmos row
 foreach x [list $nmos_left $nmos_right] {
     tap p $x $y_vss $x $y_nmos_tap 1
 }
 tap p $nmos_left $y_nmos_tap $nmos_right $y_nmos_tap 1
+
+# bring vss from the top substrate tap up to the top edge, clear of vdd
+set vss_x [expr {$nmos_left + 4.5}]
+foreach x [list [expr {$vss_x - 0.6}] [expr {$vss_x + 0.6}]] {
+    via1 $x $y_nmos_tap
+    via2 $x $y_nmos_tap
+}
+rect metal3 [expr {$vss_x - $supply_half}] [expr {$y_nmos_tap - 0.35}] [expr {$vss_x + $supply_half}] $y_edge
+label_at vss metal3 $vss_x [expr {$y_edge - 0.3}]
 
 # set out the resistors under the rows
 # XRN0 takes the two stripes either side of XRN1, with a dummy stripe at each edge.
@@ -308,7 +325,14 @@ foreach y [list $y_vss $y_mid_tap $y_bottom_tap] {
 foreach x [list $vss_left $vss_right] {
     tap p $x $y_bottom_tap $x $y_vss 1
 }
-label_at vss metal1 0 [expr {$y_vss + 0.4}]
+
+# run iref down past the source straps and the resistors to the bottom edge
+# It crosses every stripe of both resistors at one x, so the stripes see the same wire.
+set y_floor [expr {$y_bottom_tap - 0.6}]
+set iref_drop [expr {[lindex $sn0_x 0] - 1.25}]
+rect metal2 [expr {$iref_drop - 0.2}] [expr {$y_iref - 0.19}] [lindex $iref_x 0] [expr {$y_iref + 0.19}]
+rect metal2 [expr {$iref_drop - 0.2}] $y_floor [expr {$iref_drop + 0.2}] $y_iref
+label_at iref metal2 $iref_drop [expr {$y_floor + 0.3}]
 
 select top cell
 puts "bias.tcl: $cell drawn, [box size]"
