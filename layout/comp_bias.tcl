@@ -160,8 +160,14 @@ proc rail {kind x1 x2 y} {
 # Miller capacitor sits in the upper right corner.
 # Tracks and trunks keep o1 away from d1, x and r, and pg or the tail between x and r, because their coupling
 # cost the replica loop up to 3.7 degrees of margin in the first drawing.
+# The top cell reaches a port only where its stub meets the cell's edge: vss, vdd, ib and vp on the top edge,
+# the pins on the bottom edge. Both edges stand 2 um clear of the rest of the cell, so only the stubs touch them.
 set vss_x 0.5
 set vdd_x 2.0
+set ib_x 9.5
+set pin_x {8.0 11.0 14.0}
+set top_edge 71.0
+set bottom_edge -2.0
 set trunk_x [dict create x 60.5 pg 61.9 r 63.3 d1 64.7 tail 66.1 o1 67.5 vp 68.9]
 set mim_left 70.4
 
@@ -199,7 +205,6 @@ via1 3.5 1.1
 via1 3.5 6.0
 track ib 1.1 3.5
 track ib 6.0 3.5
-track ib 1.1 0
 track vp 0.5 3.5
 
 # Draw row 2, the amplifier loads and the output stage, each set centred on the row
@@ -363,8 +368,8 @@ puts "comp_bias: stripes at $stripe_x0 to [dict get $stripe_x [expr {$index - 1}
 # Place the segment shorts under the pin inverters, gate contacts on top
 # Each short's strips run down past the tap tracks, with their vias pushed outward, clear of the other strip.
 puts "comp_bias: segment shorts and pin inverters"
-set y_top 69.0
-foreach bit {0 1 2} x {8.0 11.0 14.0} nets {{mid1 mid0} {mid2 mid1} {r mid2}} {
+set mim_top 69.0
+foreach bit {0 1 2} x $pin_x nets {{mid1 mid0} {mid2 mid1} {r mid2}} {
     set short [mos nfet_01v8 $x 48.0 8 0.15 top]
     foreach side {left right} net $nets sign {-1 1} {
         lassign [dict get $short $side] x1 x2
@@ -384,15 +389,18 @@ foreach bit {0 1 2} x {8.0 11.0 14.0} nets {{mid1 mid0} {mid2 mid1} {r mid2}} {
     rect metal1 [expr {$x + 0.105}] 60.4 [expr {$x + 0.8}] 60.7
     rect metal1 [expr {$x + 0.5}] 58.0 [expr {$x + 0.8}] 60.7
 
-    # Bring the pin down from the top edge and take the inverted pin to the short's gate
+    # Take the pin down to the bottom edge on metal3, over the rows, and the inverted pin to the short's gate
     via1 $x 59.08
-    rect metal2 [expr {$x - 0.15}] 59.08 [expr {$x + 0.15}] $y_top
+    via2 $x 59.08
+    rect metal3 [expr {$x - 0.2}] [expr {$bottom_edge + 1.0}] [expr {$x + 0.2}] 59.08
+    via2 $x [expr {$bottom_edge + 1.0}]
+    rect metal2 [expr {$x - 0.25}] $bottom_edge [expr {$x + 0.25}] [expr {$bottom_edge + 1.0}]
     via1 [expr {$x + 0.65}] 59.0
     rect metal2 [expr {$x + 0.5}] 56.6 [expr {$x + 0.8}] 59.0
     via1 [expr {$x + 0.65}] 56.6
     rect metal1 [expr {$x - 0.145}] 56.16 [expr {$x + 0.84}] 56.39
     rect metal1 [expr {$x + 0.46}] 56.16 [expr {$x + 0.84}] 56.79
-    tag c$bit metal2 [expr {$x - 0.15}] [expr {$y_top - 0.3}] [expr {$x + 0.15}] $y_top
+    tag c$bit metal2 [expr {$x - 0.25}] $bottom_edge [expr {$x + 0.25}] [expr {$bottom_edge + 0.3}]
 }
 rail psubdiff 6.0 16.0 57.25
 rail nsubdiff 6.6 15.4 61.5
@@ -405,7 +413,7 @@ rect nwell 6.4 59.2 15.6 62.1
 set mim_half_w [expr {$miller_w / 2.0 + 0.93}]
 set mim_half_l [expr {$miller_l / 2.0 + 0.2}]
 set mim_x [expr {$mim_left + $mim_half_w}]
-set mim_y [expr {$y_top - $mim_half_l}]
+set mim_y [expr {$mim_top - $mim_half_l}]
 set mim_right [expr {$mim_x + $mim_half_w}]
 set joint_y [expr {$mim_y - $mim_half_l - 2.6}]
 device $mim_x $mim_y sky130_fd_pr__cap_mim_m3_1 w $miller_w l $miller_l
@@ -432,6 +440,18 @@ foreach y {21.1 28.3 35.5 42.7 61.5} {
 rect metal3 [expr {$vss_x - 0.5}] 6.45 [expr {$vss_x + 0.5}] 57.55
 rect metal3 [expr {$vdd_x - 0.5}] 20.8 [expr {$vdd_x + 0.5}] 61.8
 
+# Widen the supply straps into stubs at the top edge, vdd stepped right past the end of the vss strap
+rect metal3 [expr {$vss_x - 0.5}] 57.55 [expr {$vss_x + 0.5}] 62.3
+rect metal3 0 62.3 2.4 $top_edge
+rect metal3 [expr {$vdd_x - 0.5}] 60.8 6.8 61.8
+rect metal3 4.6 60.8 6.8 $top_edge
+
+# Take ib up on metal3 between the first two pins and on to the top edge on metal2
+via2 $ib_x 6.0
+rect metal3 [expr {$ib_x - 0.2}] 6.0 [expr {$ib_x + 0.2}] 65.0
+via2 $ib_x 65.0
+rect metal2 [expr {$ib_x - 0.25}] 65.0 [expr {$ib_x + 0.25}] $top_edge
+
 # Draw the tracks, the trunks to the right, and join them
 dict for {key span} $tracks {
     lassign $key net y
@@ -450,11 +470,17 @@ dict for {net x} $trunk_x {
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.35}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.35}]
 }
 
+# Run vp up to the top edge on metal2 from its highest track, left of the Miller capacitor
+set vp_x [dict get $trunk_x vp]
+set y [lindex [lsort -real [dict get $trunk_y vp]] end]
+rect metal2 [expr {$vp_x - 0.25}] $y [expr {$vp_x + 0.25}] $top_edge
+
 # Label the remaining ports
-tag vss metal3 [expr {$vss_x - 0.4}] 30.0 [expr {$vss_x + 0.4}] 30.6
-tag vdd metal3 [expr {$vdd_x - 0.4}] 30.0 [expr {$vdd_x + 0.4}] 30.6
-tag ib metal2 0 0.95 0.4 1.25
-tag vp metal2 3.4 0.35 3.8 0.65
+set label_y [expr {$top_edge - 0.3}]
+tag vss metal3 0 $label_y 2.4 $top_edge
+tag vdd metal3 4.6 $label_y 6.8 $top_edge
+tag ib metal2 [expr {$ib_x - 0.25}] $label_y [expr {$ib_x + 0.25}] $top_edge
+tag vp metal2 [expr {$vp_x - 0.25}] $label_y [expr {$vp_x + 0.25}] $top_edge
 
 # Write the cell
 select top cell
