@@ -349,7 +349,6 @@ foreach x [list [expr {$tap_left + 0.35}] [expr {$tap_right - 0.35}]] {
     via1 $x $track_y(main,vss)
     track_use main vss $x
 }
-tag vss metal1 $tap_left [expr {$rail_y - 0.45}] [expr {$tap_left + 1.0}] [expr {$rail_y + 0.45}]
 
 # pnp array, Q1 in the middle of its eight Q2
 set band_bottom [expr {$main_top + 1.5}]
@@ -506,12 +505,12 @@ set riser_right [expr {$riser_x(vdd) + 0.25}]
 set f_x [expr {max($riser_right, $l_right) + 2.0 + 13.3}]
 set f_y [expr {$band_bottom + $filter_l / 2.0 + 0.2}]
 place [device sky130_fd_pr__cap_mim_m3_1 w $filter_w l $filter_l] $f_x $f_y
-set x [expr {$f_x - $filter_w / 2.0 - 3.0}]
-rect metal4 $x [expr {$f_y - 1.0}] [expr {$f_x - $filter_w / 2.0}] [expr {$f_y + 1.0}]
-via3 $x $f_y
-rect metal3 [expr {$x - 0.25}] $track_y(main,vref) [expr {$x + 0.25}] $f_y
-via2 $x $track_y(main,vref)
-track_use main vref $x
+set lead_x [expr {$f_x - $filter_w / 2.0 - 3.0}]
+rect metal4 $lead_x [expr {$f_y - 1.0}] [expr {$f_x - $filter_w / 2.0}] [expr {$f_y + 1.0}]
+via3 $lead_x $f_y
+rect metal3 [expr {$lead_x - 0.25}] $track_y(main,vref) [expr {$lead_x + 0.25}] $f_y
+via2 $lead_x $track_y(main,vref)
+track_use main vref $lead_x
 rect metal3 [expr {$f_x - 1.0}] $track_y(main,vss) [expr {$f_x + 1.0}] $f_y
 via2 $f_x $track_y(main,vss)
 track_use main vss $f_x
@@ -557,11 +556,30 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# label the ports
-tag vdd metal2 [expr {$track_high(main,vdd) - 0.3}] [expr {$track_y(main,vdd) - 0.15}] \
-    $track_high(main,vdd) [expr {$track_y(main,vdd) + 0.15}]
-tag vref metal2 [expr {$track_high(main,vref) - 0.3}] [expr {$track_y(main,vref) - 0.15}] \
-    $track_high(main,vref) [expr {$track_y(main,vref) + 0.15}]
+# Bring the ports to the top edge. The stubs rise a micron past the mirror's top rail and n-well, so that
+# nothing else of the cell reaches the edge.
+set cell_top [expr {$mirror_edge(3) + 1.25}]
+set stub_width 2.0
+
+# take vref up the filter capacitor's lead and onto metal2 below the edge
+set y [expr {$cell_top - 2.0}]
+rect metal3 [expr {$lead_x - 0.25}] $f_y [expr {$lead_x + 0.25}] $y
+via2 $lead_x $y
+rect metal2 [expr {$lead_x - 0.25}] [expr {$y - 0.25}] [expr {$lead_x + 0.25}] $cell_top
+tag vref metal2 [expr {$lead_x - 0.25}] [expr {$cell_top - 0.3}] [expr {$lead_x + 0.25}] $cell_top
+
+# extend the filter capacitor's bottom plate up for vss
+set x1 [grid [expr {$f_x - $stub_width / 2.0}]]
+rect metal3 $x1 $f_y [expr {$x1 + $stub_width}] $cell_top
+tag vss metal3 $x1 [expr {$cell_top - 0.3}] [expr {$x1 + $stub_width}] $cell_top
+
+# drop vdd from the edge onto the Miller capacitor's top plate strap
+set x1 [grid [expr {$c_x - $stub_width / 2.0}]]
+rect metal3 $x1 [expr {$strap_y - 0.5}] [expr {$x1 + $stub_width}] $cell_top
+foreach offset {-0.6 0 0.6} {
+    via3 [expr {$c_x + $offset}] $strap_y
+}
+tag vdd metal3 $x1 [expr {$cell_top - 0.3}] [expr {$x1 + $stub_width}] $cell_top
 
 # write the cell
 select top cell
