@@ -74,10 +74,14 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# Place an instance with its origin at x, y
+# Place an instance with its origin at x, y, upside down where flipped
 proc place {leaf name x y} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $leaf child 0 0
+    if {[info exists ::flipped($name)]} {
+        getcell $leaf v child 0 0
+    } else {
+        getcell $leaf child 0 0
+    }
     identify $name
     select clear
 }
@@ -104,6 +108,9 @@ proc pin {leaf name} {
 proc at {name port} {
     lassign $::origin($name) x0 y0
     lassign [pin $::cellof($name) $port] x y
+    if {[info exists ::flipped($name)]} {
+        return [list [expr {$x0 + $x}] [expr {$y0 - $y}]]
+    }
     return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
 }
 
@@ -111,11 +118,12 @@ foreach leaf $leaves {
     set bounds($leaf) [extent $leaf]
 }
 
-# set the floorplan
-# Biquad A sits at the origin and biquad B above it across the middle channel. The support cells stand in one
-# row under A, tops aligned, with the routing channel between them and A.
+# Set the floorplan. Biquad A sits at the origin and biquad B above it, upside down, so that both node buses face the
+# middle channel and n3 runs straight across it. The support cells stand in one row under A, tops aligned, with the
+# routing channel between them and A.
 set middle_channel 60.0
-set b_y [expr {[lindex $bounds(sapt_biquad_a) 3] + $middle_channel - [lindex $bounds(sapt_biquad_b) 1]}]
+set flipped(xb) 1
+set b_y [expr {[lindex $bounds(sapt_biquad_a) 3] + $middle_channel + [lindex $bounds(sapt_biquad_b) 3]}]
 set row_top -46.0
 set row {xdrv sapt_switch_driver 5.0 xcomp sapt_comp_bias 40.0 xbias sapt_bias 190.0 xref sapt_vcm_ref 310.0}
 set origin(xa) {0 0}
@@ -148,8 +156,8 @@ puts "top: instances placed"
 
 # Set the levels. The bit lines and the bias lines run up the left edge on metal2, and every channel track is metal3.
 set a_top [lindex $bounds(sapt_biquad_a) 3]
-set b_bottom [expr {$b_y + [lindex $bounds(sapt_biquad_b) 1]}]
-set b_top [expr {$b_y + [lindex $bounds(sapt_biquad_b) 3]}]
+set b_bottom [expr {$b_y - [lindex $bounds(sapt_biquad_b) 3]}]
+set b_top [expr {$b_y - [lindex $bounds(sapt_biquad_b) 1]}]
 set bit_nets {vp b0 b1 b2 b3 b4}
 set strip_nets {ib_b1 ib_b2 ib_cm1 ib_cm2 ib_cm3 ib_cm4 vref}
 foreach net $bit_nets index {0 1 2 3 4 5} {
@@ -172,7 +180,7 @@ set vdd_rail [expr {$level + 2.5}]
 set vss_line -4.0
 
 # middle channel, from the lowest
-set middle_nets {n3n n3p inpf innf ib_b1 ib_b2 ib_cm1 vref ib_cm2}
+set middle_nets {n3p n3n inpf innf ib_cm3 ib_cm4 ib_cm1 vref ib_cm2}
 set level [expr {$a_top + 3.5}]
 foreach net $middle_nets {
     set middle($net) $level
@@ -180,7 +188,7 @@ foreach net $middle_nets {
 }
 
 # channel above B
-set upper_nets {ib_cm3 ib_cm4 vref}
+set upper_nets {ib_b1 ib_b2}
 set level [expr {$b_top + 4.5}]
 foreach net $upper_nets {
     set upper($net) $level
@@ -216,44 +224,42 @@ foreach net $strip_nets {
     }
 }
 
-# Drop from a track onto a biquad's top-edge pin on metal4, or rise to its bottom-edge pin on metal2
-proc onto_top {name port track} {
+# Join a biquad's edge pin to a track: the biquads bring these pins out on metal4 at their top edge and on metal2 at
+# their bottom edge, and B stands upside down
+proc join_pin {name port track layer} {
     lassign [at $name $port] x y
-    vwire metal4 $x [expr {$y - 0.5}] $track 0.5
-    via3 $x $track
-    return $x
-}
-proc onto_bottom {name port track} {
-    lassign [at $name $port] x y
-    vwire metal2 $x $track [expr {$y + 0.5}] 0.3
-    via2 $x $track
+    vwire $layer $x [expr {min($y, $track) - 0.5}] [expr {max($y, $track) + 0.5}] [expr {$layer eq "metal2" ? 0.3 : 0.5}]
+    if {$layer eq "metal2"} {
+        via2 $x $track
+    } else {
+        via3 $x $track
+    }
     return $x
 }
 
 # middle channel
-foreach {net name port} {ib_b1 xb ib_b1 ib_b2 xb ib_b2} {
-    set x [onto_bottom $name $port $middle($net)]
+foreach {net name port} {ib_cm1 xa ib_cm1 ib_cm2 xa ib_cm2 ib_cm3 xb ib_cm3 ib_cm4 xb ib_cm4} {
+    set x [join_pin $name $port $middle($net) metal4]
     hwire metal3 $column($net) $x $middle($net) $track_width
 }
-foreach {net name port} {ib_cm1 xa ib_cm1 vref xa vref ib_cm2 xa ib_cm2} {
-    set x [onto_top $name $port $middle($net)]
-    hwire metal3 $column($net) $x $middle($net) $track_width
-}
+set ends [list [join_pin xa vref $middle(vref) metal4] [join_pin xb vref $middle(vref) metal4]]
+hwire metal3 $column(vref) [tcl::mathfunc::max {*}$ends] $middle(vref) $track_width
 
 # channel above B
-foreach {net port} {ib_cm3 ib_cm3 ib_cm4 ib_cm4 vref vref} {
-    set x [onto_top xb $port $upper($net)]
+foreach {net port} {ib_b1 ib_b1 ib_b2 ib_b2} {
+    set x [join_pin xb $port $upper($net) metal2]
     hwire metal3 $column($net) $x $upper($net) $track_width
 }
 puts "top: bias and reference lines joined"
 
-# Take n3 from A's top edge round the right end of B and into B's n3 lines. Each line runs on from its right end
-# at its own level, clear of B's other lines.
-set riser_x(n3p) [expr {[lindex $bounds(sapt_biquad_b) 2] + 10.0}]
-set riser_x(n3n) [expr {$riser_x(n3p) + 4.0}]
-foreach net {n3n n3p} {
-    set x [onto_top xa $net $middle($net)]
-    hwire metal3 $x $riser_x($net) $middle($net) $track_width
+# Take n3 from A's top edge across the middle channel into B's n3 lines. Each line runs on from its right end at its
+# own level, where B has no other metal5, to a riser that passes under B's outer lines on metal4. n3p's line ends at
+# 714.43 um and n3n's at 755.47 um in B.
+set riser_x(n3p) 730.0
+set riser_x(n3n) 770.0
+foreach net {n3p n3n} {
+    set x [join_pin xa $net $middle($net) metal4]
+    hwire metal3 [expr {min($x, $riser_x($net))}] [expr {max($x, $riser_x($net))}] $middle($net) $track_width
     via3 $riser_x($net) $middle($net)
     lassign [at xb $net] line_x line_y
     vwire metal4 $riser_x($net) $middle($net) $line_y 0.6
@@ -278,14 +284,14 @@ set strip_x [expr {$in_x + 2 * 12.06 + 2.4 + 11.82}]
 set plate_x [expr {$in_x + 13.45}]
 hwire metal4 [expr {$strip_x - 0.2}] -36.0 $middle(inpf) 0.5
 via3 -36.0 $middle(inpf)
-set x [onto_top xa inp $middle(inpf)]
+set x [join_pin xa inp $middle(inpf) metal4]
 hwire metal3 -36.0 $x $middle(inpf) $track_width
 via4 $plate_x $in_y
 hwire metal5 $plate_x -34.0 $in_y 1.6
 via4 -34.0 $in_y
 vwire metal4 -34.0 $middle(innf) $in_y 0.5
 via3 -34.0 $middle(innf)
-set x [onto_top xa inn $middle(innf)]
+set x [join_pin xa inn $middle(innf) metal4]
 hwire metal3 -34.0 $x $middle(innf) $track_width
 puts "top: input network joined"
 
@@ -413,7 +419,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lappend track_x(b$bit) [lindex [at xdrv$bit bit] 0]
 }
 foreach net {ib_gin ib_a1 ib_a2} {
-    lappend track_x($net) [onto_bottom xa $net $lower($net)]
+    lappend track_x($net) [join_pin xa $net $lower($net) metal2]
 }
 foreach net {ib_gin ib_a1 ib_a2 ib_b1 ib_b2 ib_cm1 ib_cm2 ib_cm3 ib_cm4 ib_comp} {
     to_track xbias $net metal3 $net

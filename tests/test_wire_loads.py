@@ -89,9 +89,19 @@ C4 n2 vss 3f
 
 def test_level_wiring_is_its_extraction_less_its_cells_own():
     loads = interconnect_loads(parse_subcircuits(LEVEL), "level", LEVEL_EXTRACTED, {"leaf": LEAF_EXTRACTED})
-    # only the net between the two cells carries wiring: 17.5 fF on mid, less 3.5 and 2.5 fF of the cells
-    assert set(loads) == {"mid"}
+    # the net between the two cells carries wiring: 17.5 fF on mid, less 3.5 and 2.5 fF of the cells; the ports'
+    # nets carry none beyond their cells' own
+    assert set(loads) == {"mid", "n1", "n2"}
     assert loads["mid"] == pytest.approx(11.5e-15)
+    assert loads["n1"] == pytest.approx(0.0, abs=1e-20)
+    assert loads["n2"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_a_ports_wire_to_the_levels_edge_counts():
+    extracted = LEVEL_EXTRACTED.replace("C4 n2 vss 3f", "C4 n2 vss 3f\nC5 n1 vss 4f")
+    loads = interconnect_loads(parse_subcircuits(LEVEL), "level", extracted, {"leaf": LEAF_EXTRACTED})
+    assert loads["n1"] == pytest.approx(4e-15)
+    assert "vss" not in loads
 
 
 def test_a_garbled_extraction_fails():

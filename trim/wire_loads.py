@@ -61,7 +61,8 @@ def net_capacitance(text):
 
 
 def interconnect_loads(cells, level, level_text, leaf_texts):
-    """Wiring capacitance of each net between a level's cells: the level's extraction less its cells' own."""
+    """Wiring capacitance of each net between a level's cells, and of each port's net out to the level's edge: the
+    level's extraction less its cells' own."""
     totals = net_capacitance(level_text)
     shared = {}
     for name, nodes, subcircuit, _ in cells[level]["instances"]:
@@ -72,7 +73,7 @@ def interconnect_loads(cells, level, level_text, leaf_texts):
             shared.setdefault(net, []).append(own.get(port, 0.0))
     loads = {}
     for net, parts in shared.items():
-        if len(parts) < 2 or net in RAILS:
+        if net in RAILS or (len(parts) < 2 and net not in cells[level]["ports"]):
             continue
         if net not in totals:
             raise ExtractionError(f"{level}: net {net} is missing from the extraction")
