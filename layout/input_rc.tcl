@@ -52,17 +52,18 @@ proc device {x y gencell args} {
 }
 
 # The MIM generator draws the top plate's metal4 from -11.685 to 10.225 um about the centre and the bottom plate's
-# metal4 strip from 11.58 to 12.06 um, for a 22.3 um plate. The resistor's met1 ends span 3.845 to 5.95 um from
-# its centre.
+# metal4 strip from 11.58 to 12.06 um, for a 22.3 um plate. The resistor's met1 ends span 0.055 um inside to
+# 2.05 um outside its body's ends.
 set plate 22.3
+set resistor_length 6.3
 set top_left -11.685
 set top_right 10.225
 set strip_left 11.58
 set strip_right 12.06
 set strip_half 11.29
 set top_half 10.955
-set end_inner 3.845
-set end_outer 5.95
+set end_inner [expr {$resistor_length / 2 - 0.055}]
+set end_outer [expr {$resistor_length / 2 + 2.05}]
 
 # Place the capacitors side by side. XCA's bottom strip (outn) faces XCB's top plate (outn) across the gap.
 set pitch [expr {2 * $strip_right + 2.4}]
@@ -81,7 +82,7 @@ rect metal4 -6.0 $line_low -4.0 [expr {-$top_half + 0.5}]
 set xrp -16.5
 set xrn -20.0
 foreach x [list $xrp $xrn] {
-    device $x 0 sky130_fd_pr__res_high_po_1p41 w 1.41 l 7.8 guard 0
+    device $x 0 sky130_fd_pr__res_high_po_1p41 w 1.41 l $resistor_length guard 0
 }
 # Keep vias on the 10 nm grid. Magic writes no via2 cut for a contact drawn at an odd 5 nm step.
 set end_middle [expr {round(($end_inner + $end_outer) * 50) / 100.0}]

@@ -241,9 +241,12 @@ reads Q_A 0.565 to 0.570, outside its row.
 
 ## Layout
 
-`make layout` runs one Magic script a family (layout/cap_array.tcl, layout/ota.tcl, layout/cmfb.tcl) for every
-variant, and layout/biquad.tcl for the assembly, into build/layout/. Nothing drawn is committed. doc/layout.rst
-describes the floorplan, the matching and the extracted capacitances.
+`make layout` runs one Magic script a cell or family (layout/cap_array.tcl, layout/ota.tcl, layout/cmfb.tcl for
+every variant, layout/bias.tcl, layout/vcm_ref.tcl, layout/comp_bias.tcl, layout/switch_driver.tcl and
+layout/input_rc.tcl), layout/biquad.tcl for both biquads and layout/top.tcl for the macro and its LEF abstract, into
+build/layout/. Nothing drawn is committed. doc/layout.rst describes the floorplans, the matching and the extracted
+capacitances. An xschem symbol of the macro, xschem/saptrimlowpass.sym, is written by tools/symbol.py from the
+subcircuit's ports, so its pin order is the netlist's.
 
 ![Biquad A, drawn](doc/core_layout.png)
 
