@@ -81,21 +81,28 @@ The table below comes from the sign-off run "clean-clone .ci/run at commit e34ae
 
 ### Drawn cells in the sign-off
 
-In the clean-clone run of `.ci/run` at commit e34ae10, with the drawn cells from their reduced extraction, the trim
-at 1.80 V and 27 C takes cutoff and compensation codes 12 and 4 at tt, 4 and 2 at slow_cold and 26 and 6 at
-fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.58 %, 3.13 % and 1.92 %. The 3.13 % at
-slow_cold is over the 2.7 % of review finding C1 (pending c1_step). The 20 mismatch samples trim to cutoff codes 12
-and 13 and compensation codes 3 and 4, none pinned. The crossings trim at 1.80 V and 27 C like the corner of the
-same process and passives; ss with low passives takes codes 25 and 6 and ff with high passives 4 and 3 (make
-crossings with the sources of commit c8fc1ef; design notes, Compensation trim on the drawn core). No corner, crossing or sample trims at an end of either range. The
-datasheet lists each corner's codes, cutoff step, shape deviation and input network droop.
+Every block of the macro is drawn, and the models configuration simulates every leaf block from its extraction
+(the input network from signoff's own, the others from the project's reduced netlists) and the wiring between the
+cells of both biquads and of the top cell from their extractions. In the clean-clone run of `.ci/run` at commit
+4b6954a, the trim at 1.80 V and 27 C takes cutoff and compensation codes 12 and 4 at tt, 3 and 3 at slow_cold and
+25 and 7 at fast_hot, where the trim bench measures cutoff steps (step_pct) of 2.51 %, 3.29 % and 1.94 %. The
+3.29 % at slow_cold is over the 2.7 % of review finding C1 (pending c1_step). fast_hot's compensation reading
+crosses zero at code 7.30, 0.2 codes short of being pinned, and the 20 mismatch samples cross at 3.68 to 5.87 and
+trim to cutoff codes 11 and 12 and compensation codes 4 to 6, none pinned. The range now sits about one code high
+on the drawn macro (design notes, Top cell and the last blocks). The datasheet lists each corner's codes, cutoff
+step, shape deviation and input network droop; its crossings come from `make crossings` with the sources of commit
+c8fc1ef, before the last blocks were drawn.
 
-That CI run took 79.8 CPU minutes and 12.7 minutes on 8 cores, within the budget of 200 and 30. The design notes
-give each bench's share (CI time with the new trim, Bench speed).
+That CI run took 150.8 CPU minutes and 23.9 minutes on 8 cores, within the budget of 200 and 30. Its core
+configuration stopped on one row whose bench set no supply (input_pole, a passive network, since given its reason);
+the next run is the one that the datasheet names.
 
-The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) are met: DRC and LVS of
-the ten leaf cells and biquad A, the array capacitance and branch tau, G of every transconductor variant, the CMFB
-common mode with the node pair swung apart, and biquad A's gain. Both planted faults are caught.
+The drawn core's own rows (`signoff run signoff/saptrimlowpass_core.toml`, extracted cells) cover DRC, LVS and
+extraction of the 15 leaf cells, both biquads and the top cell, the top cell's LEF abstract, and one row on each
+drawn block: the array capacitance and branch tau, G of every transconductor variant, the CMFB common mode with the
+node pair swung apart, both biquads' gains, the bias mirror's copy current and spread, the reference's level, the
+compensation bias's headroom and tracking, the bit-line driver's level and rise, and the input network's pole. Both
+planted faults of the core configuration are caught.
 
 ![Trimmed response at tt, slow_cold and fast_hot](doc/response_corners.png)
 
