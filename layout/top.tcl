@@ -300,16 +300,19 @@ puts "top: input network joined"
 set vss_strap -31.0
 set vdd_strap [expr {$macro_right - 8.0}]
 set supply_width 4.0
+# the supply pins reach the left edge, where the input network sets it
+set macro_left [expr {$in_x + [lindex $bounds(sapt_input_rc) 0] - 8.0}]
 foreach name {xa xb} {
     lassign [at $name vss] x y
-    hwire metal1 [expr {$vss_strap - 1.5}] [expr {$x + 1.0}] $y $supply_width
+    set start [expr {$name eq "xa" ? $macro_left : $vss_strap - 1.5}]
+    hwire metal1 $start [expr {$x + 1.0}] $y $supply_width
     foreach offset {-1.0 1.0} {
         stack14 $vss_strap [expr {$y + $offset}]
     }
 }
 lassign [at xb vss] x b_vss
 vwire metal4 $vss_strap [expr {$vss_line - 2.0}] [expr {$b_vss + 2.0}] 2.0
-hwire metal5 [expr {$vss_strap - 1.5}] [expr {$vdd_strap + 2.5}] $vdd_rail $supply_width
+hwire metal5 $macro_left [expr {$vdd_strap + 2.5}] $vdd_rail $supply_width
 foreach name {xa xb} {
     lassign [at $name vdd] x y
     hwire metal3 [expr {$x - 1.0}] [expr {$vdd_strap + 2.0}] $y $supply_width
@@ -322,8 +325,8 @@ vwire metal4 $vdd_strap [expr {$vdd_rail - 2.0}] [expr {$b_vdd + 2.0}] $supply_w
 foreach offset {-1.0 1.0} {
     via4 [expr {$vdd_strap + $offset}] $vdd_rail
 }
-label_at vss metal1 [expr {$vss_strap - 1.0}] $vss_line
-label_at vdd metal5 [expr {$vss_strap - 1.0}] $vdd_rail
+label_at vss metal1 [expr {$macro_left + 1.0}] $vss_line
+label_at vdd metal5 [expr {$macro_left + 1.0}] $vdd_rail
 puts "top: supplies joined"
 
 # Drivers: bits up to their tracks, pins down to the bottom edge, and the rails out of the row's right end
@@ -359,7 +362,6 @@ via2 $rail_x(vp) $lower(vp)
 puts "top: drivers joined"
 
 # Take the input network's inputs out of the left edge and its vss to the strap
-set macro_left [expr {$in_x + [lindex $bounds(sapt_input_rc) 0] - 8.0}]
 foreach {net drop} {inp 4.0 inn 7.0} {
     lassign [at xin $net] x y
     set in_bottom [expr {$in_y + [lindex $bounds(sapt_input_rc) 1]}]

@@ -471,13 +471,15 @@ def abstract(path):
     if not size or not origin:
         raise DatasheetError(f"{path} has no SIZE or ORIGIN")
     width, height = float(size.group(1)), float(size.group(2))
+    # shapes are in the layout's coordinates, whose point at ORIGIN is the macro's lower left corner
+    shift_x, shift_y = float(origin.group(1)), float(origin.group(2))
     pins = []
     for name, body in LEF_PIN.findall(text):
         direction = re.search(r"DIRECTION\s+(\w+)", body)
         use = re.search(r"USE\s+(\w+)", body)
         layers = sorted(set(re.findall(r"LAYER\s+(\w+)", body)))
-        rects = [tuple(map(float, found)) for found in
-                 re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)]
+        rects = [(float(x1) + shift_x, float(y1) + shift_y, float(x2) + shift_x, float(y2) + shift_y) for x1, y1, x2, y2
+                 in re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)]
         if not direction or not layers or not rects:
             raise DatasheetError(f"pin {name} of {path} lacks a direction, layer or shape")
         edges = set()
