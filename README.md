@@ -258,7 +258,8 @@ subcircuit's ports, so its pin order is the netlist's.
 ![Biquad A, drawn](doc/core_layout.png)
 
 The picture is biquad A (1682 x 321 um, doc/layout.rst): the four arrays at the left, then Gin, A1, A2 and the CMFBs of n1 and n2.
-`$PYTHON_EXE tools/plot_layout.py` draws it from build/layout/sapt_biquad_a.gds.
+`$PYTHON_EXE tools/plot_layout.py` draws it from build/layout/sapt_biquad_a.gds. The whole macro measures 1811.81 x
+877 um (1.589 mm², LEF abstract of make layout at commit 70bd015); the datasheet's Integration section lists its pins.
 
 ## Block benches and long runs
 
@@ -272,7 +273,8 @@ header that tools/corners.py writes, and the cells' schematics without the estim
 | `make mode-check CORNER=...` | the macro in ngspice's default and HSPICE modes, with their largest node and AC differences | build/mode_check/, quoted in doc/design_notes.rst |
 | `make trim-mismatch` | the trim bench over the 20 mismatch samples at 1.62 and 1.98 V and at -40 and 85 C | build/trim_mismatch/ (results in the design notes) |
 | `make sweeps` | the model's cutoff against code at every corner, the model trim over 1000 mismatch parts, THD against amplitude from the large-signal model with a transistor check at 400 mVpp, and the dc deck over 200 mismatch samples | build/sweeps/ (CSV and a summary each, quoted in the design notes) |
-| `make datasheet RUN=... NAME=...` | doc/datasheet.rst and the results table above from a sign-off run's spec/table.md | doc/datasheet.rst, README.md |
+| `make source-impedance` | the trim bench's part at each corner behind 0.4, 1 and 5 kOhm differential sources, drawn cells extracted | build/source/, the datasheet's Source impedance table |
+| `make datasheet RUN=... NAME=...` | doc/datasheet.rst and the results table above from a sign-off run's spec/table.md, with the LEF (LEF=, LEF_NAME=) and the source-impedance run (SOURCE_DIR=, SOURCE_NAME=) where given | doc/datasheet.rst, README.md |
 
 ## Sizing tables
 
