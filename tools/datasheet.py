@@ -622,8 +622,9 @@ def datasheet(name, rows, config, trim_log=None, trim_name=None, root=ROOT, swee
         "Where gives the corner with the temperature, supply, input common mode or sample at which it was found. "
         "Source tells whether the cells of the row's bench ran from their extraction or from their schematics. "
         "Rows with a temperature, supply or input common mode run at every combination of those at each corner. "
-        "A stretch row gates nothing. The drawn cells run from their reduced extraction, and the benches include "
-        "benches/wire_loads.spice, which holds the wiring between biquad A's cells from its extraction.", ""]
+        "A stretch row gates nothing. The drawn cells run from their extraction (Views in the sign-off, below), "
+        "and the benches include benches/wire_loads.spice, which holds the wiring between the cells of both "
+        "biquads and of the top cell from their extractions.", ""]
     out += list_table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"], corner_rows(config))
     benches = [bench for _, group in GROUPS for bench in group]
     others = dict.fromkeys(row["bench"] for row in rows if row["bench"] not in benches)
@@ -714,10 +715,11 @@ def datasheet(name, rows, config, trim_log=None, trim_name=None, root=ROOT, swee
     out += heading("Layout", "=")
     picture = last_commit("doc/core_layout.png", root)
     out += [
-        f"Biquad A is drawn by script (layout/biquad.tcl) and measures {width:g} x {height:g} um "
-        f"({width * height / 1e6:.3f} mm²). The leaf cells of biquad B are drawn as well, but biquad B and the "
-        "macro are not assembled yet, so the macro's area is not given. doc/layout.rst describes the floorplan, "
-        "the matching and the extracted capacitances.", "",
+        f"Every block is drawn by a Magic script under layout/. Biquad A (layout/biquad.tcl) measures {width:g} x "
+        f"{height:g} um ({width * height / 1e6:.3f} mm²) and biquad B is drawn by the same script. The top cell "
+        "(layout/top.tcl) places B upside down above A and the support cells in one row under A. The Integration "
+        "section above gives the macro's size and pins, and doc/layout.rst describes the floorplans, the matching "
+        "and the extracted capacitances.", "",
         ".. figure:: core_layout.png", ""]
     out += caption("Biquad A with the four arrays at the left, then Gin, A1, A2 and the CMFBs of n1 and n2. Drawn "
                    f"from build/layout/sapt_biquad_a.gds by tools/plot_layout.py, committed at {picture}.")
