@@ -78,15 +78,23 @@ def measure_loop(part, tag, path):
     return phase_margin(frequency, gain)
 
 
+def open_instance(cells, line, net, tag):
+    """A copy of an instance's cell with the gates on net opened behind a probe, and the instance line swapped to
+    it, so that schematic and extracted cells open alike."""
+    instance, *pins, cell = line.split()
+    opened = f"{cell}_open_{tag}"
+    copy = open_gates(cells, cell, net, opened, f"lx_{tag}", probe_lines(tag, net).splitlines())
+    return copy, (line, " ".join([instance, *pins, opened]))
+
+
 def bench_cmfb(point):
-    # open every loop inside a copy of its CMFB cell, so that schematic and extracted cells open alike
+    # open every loop inside a copy of its CMFB cell
     cells = read_subcircuits(cell_text(point))
     replacements, copies = {}, []
     for node, (level, line) in CMFB_LOOPS.items():
-        instance, *pins, variant = line.split()
-        opened = f"{variant}_open_{node}"
-        copies.append(open_gates(cells, variant, "vg", opened, f"lx_{node}", probe_lines(node, "vg").splitlines()))
-        replacements.setdefault(level, []).append((line, " ".join([instance, *pins, opened])))
+        copy, swap = open_instance(cells, line, "vg", node)
+        copies.append(copy)
+        replacements.setdefault(level, []).append(swap)
     say(f"cmfb: {point.name}, {point.vdd} V {point.temp} C, four CMFB loops opened at the sink gates")
     part = loop_part(point, "cmfb", replacements, "\n".join(copies), codes=(0, 4))
 
@@ -111,15 +119,10 @@ BIAS_LOOPS = {
 
 
 def bench_bias(point):
-    # open each loop inside a copy of its cell, so that schematic and extracted cells open alike
+    # open each loop inside a copy of its cell
     cells = read_subcircuits(cell_text(point))
-    copies, swaps = [], []
-    for tag, (line, net) in BIAS_LOOPS.items():
-        instance, *pins, cell = line.split()
-        opened = f"{cell}_open_{tag}"
-        copies.append(open_gates(cells, cell, net, opened, f"lx_{tag}", probe_lines(tag, net).splitlines()))
-        swaps.append((line, " ".join([instance, *pins, opened])))
-    replacements = {"saptrimlowpass": swaps}
+    copies, swaps = zip(*(open_instance(cells, line, net, tag) for tag, (line, net) in BIAS_LOOPS.items()))
+    replacements = {"saptrimlowpass": list(swaps)}
     say(f"bias: {point.name}, {point.vdd} V {point.temp} C, replica loop and reference loop opened")
     part = loop_part(point, "bias", replacements, "\n".join(copies), codes=(0, 0))
     for comp in (0, 7):

@@ -79,9 +79,9 @@ class TransistorPart:
         In each iteration that holds the nodesets, ngspice's CKTload looks up the matrix row of every nodeset node
         against every node of the circuit (ZeroNoncurRow), so their cost grows with their count times the circuit's
         size: on the extracted macro (11532 equations) the 2734 nodes of the macro took about 1.1 s an iteration,
-        10 s an operating point in 9 iterations. The nodes that the schematic or a drawn label names hold the state (bias, common modes, tap
-        string, array bottom plates); the nets that Magic names by position (net_...) and the kit resistors' inner
-        body nodes (.rb) follow from them within a few iterations. On the extracted macro at tt the 178 named
+        10 s an operating point in 9 iterations. The nodes that the schematic or a drawn label names hold the state
+        (bias, common modes, tap string, array bottom plates); the nets that Magic names by position (net_...) and
+        the kit resistors' inner body nodes (.rb) follow from them within a few iterations. On the extracted macro at tt the 178 named
         nodes converge in 17 iterations and 1.5 s to the same solution (largest node difference 3.5e-11 V), see the
         design notes (Bench speed).
         """
